@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from sdadc import (
+    MEASURED_CYCLES,
+    SETTLE_CYCLES,
+    bitstream,
+    mean_error_pct,
+    mean_power_mw,
+    measured_window,
+    number,
+    read_wrdata,
+    rising_edges,
+    setting,
+)
+
+CLOCK_HZ = {0: 5.12e6, 1: 1.28e6}
+INPUT_CM = 0.6
+WALL_LIMIT_S = 30 * 60
+DECK = "modulator.sp"
+LOG = "modulator.log"
+DATA = "modulator.txt"
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted",
+                     re.IGNORECASE)
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def spice(value):
+    return f"{value:.10g}"
+
+
+def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop):
+    high = period / 2 - 1e-9
+    step = period / 100
+    return f"""\
+modulator bench {corner} dcin={dcin:g} lp={lp}
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/integ2.spice
+.include {ROOT}/spice/sdm.spice
+
+xsdm vinp vinn vref clk lp bs vdd 0 sdm
+
+* bench edges
+vvdd vdd 0 {spice(vdd)}
+vvref vref_source 0 {spice(vref)}
+rvref vref_source vref 100
+vvinp vinp_source 0 {spice(INPUT_CM + INPUT_CM * dcin)}
+rvinp vinp_source vinp 1k
+vvinn vinn_source 0 {spice(INPUT_CM - INPUT_CM * dcin)}
+rvinn vinn_source vinn 1k
+vclk clk_source 0 pulse(0 {spice(vdd)} 0 1n 1n {spice(high)} {spice(period)})
+rclk clk_source clk 50
+vlp lp_source 0 {spice(lp * vdd)}
+rlp lp_source lp 1k
+
+.save v(clk) v(bs) i(vvdd) i(vvref)
+.tran {spice(step)} {spice(stop)} 0 {spice(step)}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {DATA} v(clk) v(bs) i(vvdd) i(vvref)
+rusage all
+.endc
+.end
+"""
+
+
+def spiceinit_text():
+    osdi_dir = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI:
+        path = osdi_dir / name
+        if not path.is_file():
+            raise BenchFailure(f"no OSDI model {path}")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder):
+    with open(folder / LOG, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    timeout=WALL_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchFailure(f"ngspice ran past {WALL_LIMIT_S // 60} minutes") from None
+    text = (folder / LOG).read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchFailure(f"ngspice exited with {result.returncode}, see {folder / LOG}")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchFailure(f"ngspice: {line.strip()}")
+    return text
+
+
+def log_figure(text, pattern, what):
+    found = re.search(pattern, text)
+    if not found:
+        raise BenchFailure(f"no {what} in the ngspice log")
+    return float(found.group(1))
+
+
+def run():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header = Path(setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+    corner = setting("SIGNOFF_CORNER")
+    vdd = number("SIGNOFF_VDD")
+    vref = number("SIGNOFF_VREF")
+    dcin = number("SIGNOFF_DCIN")
+    lp = number("SIGNOFF_LP")
+    if lp not in CLOCK_HZ:
+        raise BenchFailure(f"SIGNOFF_LP must be 0 or 1, not {lp:g}")
+    lp = int(lp)
+    for path in (header, netlist, ROOT / "spice/integ2.spice", ROOT / "spice/sdm.spice"):
+        if not path.is_file():
+            raise BenchFailure(f"no file {path}")
+
+    period = 1 / CLOCK_HZ[lp]
+    cycles = SETTLE_CYCLES + MEASURED_CYCLES + 1
+    stop = cycles * period
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
+                                         period, stop))
+    for stale in (DATA, LOG):
+        (folder / stale).unlink(missing_ok=True)
+
+    log = simulate(folder)
+
+    wave = read_wrdata(folder / DATA, ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"])
+    time = wave["time"]
+    if time[-1] < stop - period / 100:
+        raise BenchFailure(f"transient stopped at {time[-1]:g} s of {stop:g} s")
+    rises = rising_edges(time, wave["v(clk)"], vdd / 2)
+    bits = bitstream(time, wave["v(bs)"], rises, vdd)
+    error = mean_error_pct(bits, dcin)
+    start, end = measured_window(rises)
+    power = mean_power_mw(time, [(vdd, wave["i(vvdd)"]), (vref, wave["i(vvref)"])], start, end)
+
+    accepted = log_figure(log, r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
+    cpu = log_figure(log, r"Total analysis time \(seconds\)\s*=\s*(\S+)", "analysis time")
+
+    print(f"mean_error_pct = {error:.6g}")
+    print(f"power_mw = {power:.6g}")
+    print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
+          f"{cpu:.1f} s cpu", file=sys.stderr)
+
+
+def main():
+    try:
+        run()
+    except (BenchFailure, OSError, ValueError) as error:
+        print(f"modulator: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it, and a second set of cases was
+raised later against the plan and the specification. Each case below held for the plan as written. The table
+keeps the failing case, how bad it was, what was changed, and the bench or run that now covers it. Rows whose
+covering test belongs to a later part of the work say so, and the missing part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Low-power mode never ran as a whole loop on transistors. Only power was judged at lp = 1, so a loop
+       that breaks at 1.28 MHz with quartered currents would have passed.
+     - high
+     - The bitstream rows run both modes (16 modulator runs per sign-off).
+     - ``dc_mean_tt`` and ``dc_mean`` at lp = 0 and 1. A manual run with OTA2's low-power tail cut off is
+       recorded in ``doc/notes/lp-tail-cut.rst``.
+   * - R2
+     - Start-up was judged against the run's own final current, so a reference that never started read as
+       settled. No slow supply ramp was run.
+     - high
+     - ``startup_us`` counts from vdd at 90% to the last entry into 5% of the current of a forced-on operating
+       point, and is printed only when reached. Ramps of 10 us and 1 ms, both modes.
+     - ``startup`` row, and the planted fault ``bias_no_startup`` (start-up device disconnected).
+   * - R3
+     - The drawn first integrator had no DRC, LVS or extraction check, because the main configuration is of
+       kind models.
+     - high
+     - A second configuration of kind analog for ``integ1`` once it is drawn.
+     - Later part (layout). Listed in ``signoff/pending``.
+   * - R4
+     - The settling budget ignored slewing at half the tail current and the input pair's gate capacitance,
+       so the gm floor was too low.
+     - medium
+     - Budget redone: gm of 0.25 mS or more per input device at ss_hot with a tail of 80 uA or more.
+     - ``settle1`` at every corner, both modes. The OTA benches print gm and Cgs of the input pair.
+   * - R5
+     - Phase margin was judged only in the integration phase. In the hold phase the summing node floats, the
+       feedback factor rises and the load falls, so OTA2 loses margin.
+     - medium
+     - The OTA benches run the p1 and the p2 networks and report the lower margin.
+     - ``ota1_pm``, ``ota2_pm`` at every corner, both modes.
+   * - R6
+     - A plain 1 TOhm path across each CMFB sense capacitor loses its stored shift, so the AC benches solved
+       the OTA away from its real output common mode.
+     - medium
+     - The path runs through a bench source equal to the stored shift, and each AC bench fails unless its
+       output common mode is within 10 mV of VCMO.
+     - ``ota1``, ``ota2``, ``cmfb1``, ``cmfb2`` at every corner.
+   * - R7
+     - SNDR at -3 dBFS holds only at the chosen tone. Near 0.32 of the band the single-bit loop's third
+       harmonic brings it to about 78 dB, and a rectangular window reads 57 dB.
+     - medium
+     - Hann window at bin 37, worst tone phase in the budget, and the model reports the dip near 0.32 of
+       the band.
+     - Later part (model and its SNDR routine tests).
+   * - R8
+     - A one-inverter level shifter inverted the bitstream, so every decimator word had the wrong sign.
+     - medium
+     - ``ls_down`` is two inverters, so ``bs_core`` equals ``bs``.
+     - Later part (``ls_down`` and the decimator bench).
+   * - R9
+     - A signed offset passed the max-only row when negative.
+     - medium
+     - ``offset_pct`` is the magnitude.
+     - ``offset`` row (16 mismatch samples) and the unit tests of the offset measurement.
+   * - R10
+     - CI time was planned for eight modulator runs, not sixteen.
+     - medium
+     - The time step is limited to a hundredth of the clock period, so both modes cost about the same, and
+       circuit faults are aimed at short benches.
+     - The modulator's steps per cycle and CPU time, and the CI wall time, are recorded in the README.
+   * - S1
+     - The level shifter between modulator and decimator is never simulated on transistors, so at ss_cold
+       (vddd = 1.08 V, -40 C) a weak first inverter could pass every row while the decimator reads a wrong
+       bitstream.
+     - medium
+     - The modulator bench will drive ``ls_down`` from the corner's vddd, loaded by a sinc3 input, and read the
+       bitstream mean from ``bs_core`` at the decimator's capture edge.
+     - Later part (``ls_down``). Listed in ``signoff/pending``.
+   * - S2
+     - With the settling band centred on the value at the end of p2, an integrator whose tail runs past 85 ns
+       still reads as settled, because p2 ends only a few ns later.
+     - medium
+     - ``settle1`` holds p2 closed for 1.5 us after the step and centres the 0.05% band (of the full output
+       step) on the value at the end of that hold.
+     - ``settle_fast`` and ``settle_lp`` rows.
+   * - S3
+     - The AC benches let the plain 1 TOhm paths across the integrating capacitors pull the OTA inputs to
+       VCMO or halfway, far from the VCMI that the clocked circuit keeps, so gain and margin came from the
+       wrong operating point.
+     - medium
+     - Each integrating capacitor's 1 TOhm path runs through a bench source of VCMO - VCMI, and each AC bench
+       fails unless the OTA input common mode is within 10 mV of VCMI.
+     - ``ota1``, ``ota2``, ``cmfb1``, ``cmfb2`` at every corner.

@@ -1,0 +1,22 @@
+"""Waveform reading and bench measurements of the modulator."""
+
+from .bench import BenchError, number, setting
+from .measure import (
+    CHARGE_GAIN,
+    FULL_SCALE,
+    MEASURED_CYCLES,
+    OFFSET_CYCLES,
+    SETTLE_CYCLES,
+    MeasureError,
+    bitstream,
+    falling_edges,
+    input_offset_v,
+    mean_error_pct,
+    mean_power_mw,
+    measured_window,
+    offset_pct,
+    rising_edges,
+    settle_ns,
+    weighted_mean,
+)
+from .waveform import WaveformError, read_wrdata

@@ -1,0 +1,138 @@
+import numpy as np
+
+SETTLE_CYCLES = 32
+MEASURED_CYCLES = 256
+SAMPLE_LEAD = 1e-9
+SETTLE_BAND = 5e-4
+FINAL_FRACTION = 0.05
+OFFSET_CYCLES = 16
+CHARGE_GAIN = 0.25  # Cs1 / Ci1
+FULL_SCALE = 1.2
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _crossings(time, value, level, rising):
+    above = np.asarray(value) >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def rising_edges(time, value, level):
+    return _crossings(time, value, level, rising=True)
+
+
+def falling_edges(time, value, level):
+    return _crossings(time, value, level, rising=False)
+
+
+def _integral(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
+# Bitstream
+
+def bitstream(time, bs, rises, vdd):
+    """One bit per cycle, +1 or -1, read 1 ns before the rise that ends the cycle."""
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} clock rises, no whole cycle")
+    when = np.asarray(rises[1:]) - SAMPLE_LEAD
+    if when[0] < time[0]:
+        raise MeasureError("first bit would be read before the record starts")
+    return np.where(np.interp(when, time, bs) > vdd / 2, 1, -1)
+
+
+def weighted_mean(bits):
+    needed = SETTLE_CYCLES + MEASURED_CYCLES
+    if len(bits) < needed:
+        raise MeasureError(f"{len(bits)} cycles simulated, {needed} needed")
+    k = np.arange(MEASURED_CYCLES)
+    weights = np.minimum(k + 1, MEASURED_CYCLES - k).astype(float)
+    return float(np.dot(weights, bits[SETTLE_CYCLES:needed]) / weights.sum())
+
+
+def mean_error_pct(bits, dcin):
+    return abs(weighted_mean(bits) - dcin) * 100
+
+
+def measured_window(rises):
+    """Start and end of the 256 measured cycles."""
+    last = SETTLE_CYCLES + MEASURED_CYCLES
+    if len(rises) < last + 1:
+        raise MeasureError(f"{len(rises)} clock rises, {last + 1} needed")
+    return float(rises[SETTLE_CYCLES]), float(rises[last])
+
+
+# Power
+
+def mean_power_mw(time, sources, start, stop):
+    """Mean power delivered by (volts, branch current) sources over [start, stop].
+
+    ngspice's branch current flows into the positive terminal, so a source
+    delivers -v*i.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s is not inside the record "
+            f"({time[0]:g} to {time[-1]:g} s)")
+    energy = sum(-volts * _integral(time, current, start, stop) for volts, current in sources)
+    return energy / (stop - start) * 1e3
+
+
+# Settling
+
+def settle_ns(time, vout, p2, vdd, start=0.0):
+    level = vdd / 2
+    rises = rising_edges(time, p2, level)
+    rises = rises[rises > start]
+    if not rises.size:
+        raise MeasureError(f"p2 never rises after {start:g} s")
+    rise = rises[0]
+    falls = falling_edges(time, p2, level)
+    falls = falls[falls > rise]
+    end = falls[0] if falls.size else time[-1]
+
+    tail = end - FINAL_FRACTION * (end - rise)
+    final = _integral(time, vout, tail, end) / (end - tail)
+    first = int(np.searchsorted(time, rise, side="right")) - 1
+    step = final - vout[first]
+    if step == 0:
+        raise MeasureError("vout does not step at the p2 rise")
+    band = SETTLE_BAND * abs(step)
+
+    last = int(np.searchsorted(time, end, side="right"))
+    deviation = vout[first:last] - final
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    last_out = outside[-1]
+    if last_out == deviation.size - 1:
+        raise MeasureError("vout never enters the settling band")
+
+    # Interpolate where the deviation meets the band edge on its own side
+    edge = np.copysign(band, deviation[last_out])
+    fraction = (edge - deviation[last_out]) / (deviation[last_out + 1] - deviation[last_out])
+    t0, t1 = time[first + last_out], time[first + last_out + 1]
+    settled = t0 + fraction * (t1 - t0)
+    return max(settled - rise, 0.0) * 1e9
+
+
+# Offset
+
+def input_offset_v(time, vout, p2, vdd):
+    falls = falling_edges(time, p2, vdd / 2)
+    if falls.size < OFFSET_CYCLES + 1:
+        raise MeasureError(f"{falls.size} p2 falls, {OFFSET_CYCLES + 1} needed")
+    before, after = np.interp(falls[[0, OFFSET_CYCLES]], time, vout)
+    return float((after - before) / (OFFSET_CYCLES * CHARGE_GAIN))
+
+
+def offset_pct(time, vout, p2, vdd):
+    return abs(input_offset_v(time, vout, p2, vdd)) / FULL_SCALE * 100
