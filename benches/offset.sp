@@ -7,7 +7,8 @@ First integrator offset, input shorted, DAC alternating
 .param tstop = {tmeas + 17.25*tclk}
 
 * supplies
-vvdd vdd 0 {vdd}
+* The switched summing nodes have no DC solution, so the bench powers up from zero (uic).
+vvdd vdd 0 pwl(0 0 1u {vdd})
 vvref vrefs 0 {vref}
 rvref vrefs vref 100
 vlp lp 0 0
@@ -34,11 +35,13 @@ xint2 x1p x1n x2p x2n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb vbp2 vbpc vbnc vbn vdd 0 integ2
 xcmp x2p x2n p1 q qb vdd 0 comparator
 
+.save v(x1p) v(x1n) v(p2)
+.tran 0.5n {tstop} {tmeas} {tclk/100} uic
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(p2)
-tran 0.5n {tstop} {tmeas} {tclk/100}
+run
 let vout = v(x1p) - v(x1n)
 let p2 = v(p2)
 wrdata offset.txt vout p2

@@ -8,7 +8,8 @@ First integrator settling, u = +FS against v = -1
 .param tstop = {tstep0 + 0.5*tclk + 1.5u}
 
 * supplies and mode
-vvdd vdd 0 {vdd}
+* The switched summing nodes have no DC solution, so the bench powers up from zero (uic).
+vvdd vdd 0 pwl(0 0 1u {vdd})
 vvref vrefs 0 {vref}
 rvref vrefs vref 100
 vlp lps 0 {lp*vdd}
@@ -40,11 +41,13 @@ xint2 x1p x1n x2p x2n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb vbp2 vbpc vbnc vbn vdd 0 integ2
 xcmp x2p x2n p1 q qb vdd 0 comparator
 
+.save v(x1p) v(x1n) v(p2)
+.tran 0.2n {tstop} {tstep0} {tclk/400} uic
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(p2)
-tran 0.2n {tstop} {tstep0} {tclk/400}
+run
 let vout = v(x1p) - v(x1n)
 let p2 = v(p2)
 wrdata settle.txt vout p2

@@ -1,0 +1,187 @@
+OTA1 loop gain in the p2 and p1 networks
+* Both networks run side by side, each with its own bias, OTA and CMFB, and are probed at once.
+
+* bench sources
+vdd vdd 0 {vdd}
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 100
+vlp lpsrc 0 {lp*vdd}
+rlp lpsrc lp 1k
+vhisrc hisrc 0 {vdd}
+rhi hisrc hi 50
+vlosrc losrc 0 0
+rlo losrc lo 50
+vinsrc insrc 0 {vref/2}
+rinp insrc vinp 1k
+rinn insrc vinn 1k
+
+.subckt switch a b en enb vdd vss
+xn a en b vss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xp a enb b vdd sg13_hv_pmos w=3u l=0.4u ng=1
+.ends
+
+.subckt cu1 a b
+xc a b cap_cmim w=10u l=10u
+.ends
+
+.subckt cu2 a b
+x1 a b cu1
+x2 a b cu1
+.ends
+
+.subckt cu4 a b
+x1 a b cu2
+x2 a b cu2
+.ends
+
+.subckt cu16 a b
+x1 a b cu4
+x2 a b cu4
+x3 a b cu4
+x4 a b cu4
+.ends
+
+* p2 network: Cs1 to the summing node, integ2 sampling switch open
+xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi bias
+xotaa asp asn aop aon acmc avbp1 avbpc avbnc avbn vdd 0 ota
+vinjap aop axp dc 0 ac 0
+vinjan aon axn dc 0 ac 0
+iinjap 0 aop dc 0 ac 0
+iinjan 0 aon dc 0 ac 0
+xcmfba axp axn acmc avcmo avbn lo hi hi lo vdd 0 cmfb
+
+* Stored charge of the floating capacitors. The paths are 100M at DC and 1T in AC,
+* because at 1T switch leakage sets the operating point (tens of mV at ss_hot) and ngspice fails to converge.
+rshap axp ashp 100Meg ac=1T
+bshap ashp acmc v = v(avcmo) - v(avbn)
+rshan axn ashn 100Meg ac=1T
+bshan ashn acmc v = v(avcmo) - v(avbn)
+
+xcia asp axn cu16
+xcib asn axp cu16
+rcip asp acip 100Meg ac=1T
+bcip axn acip v = v(avcmo) - v(avcmi)
+rcin asn acin 100Meg ac=1T
+bcin axp acin v = v(avcmo) - v(avcmi)
+
+xcsap atp abp cu4
+xcsan atn abn cu4
+xsw1 atp vref hi lo vdd 0 switch
+xsw2 atn 0 hi lo vdd 0 switch
+xsw3 abp asp hi lo vdd 0 switch
+xsw4 abn asn hi lo vdd 0 switch
+xsw5 atp vinp lo hi vdd 0 switch
+xsw6 atn vinn lo hi vdd 0 switch
+xsw7 abp avcmi lo hi vdd 0 switch
+xsw8 abn avcmi lo hi vdd 0 switch
+xcpa asp 0 cparasitic c=10f
+xcpb asn 0 cparasitic c=10f
+
+xsw9 axp a2tp lo hi vdd 0 switch
+xsw10 axn a2tn lo hi vdd 0 switch
+xcs2p a2tp a2bp cu2
+xcs2n a2tn a2bn cu2
+xsw11 a2tp avcmo hi lo vdd 0 switch
+xsw12 a2tn avcmo hi lo vdd 0 switch
+xsw13 a2bp avcmi hi lo vdd 0 switch
+xsw14 a2bn avcmi hi lo vdd 0 switch
+
+* p1 network: Cs1 samples the input, Cs2 samples the output
+xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi bias
+xotab bsp bsn bop bon bcmc bvbp1 bvbpc bvbnc bvbn vdd 0 ota
+vinjbp bop bxp dc 0 ac 0
+vinjbn bon bxn dc 0 ac 0
+iinjbp 0 bop dc 0 ac 0
+iinjbn 0 bon dc 0 ac 0
+xcmfbb bxp bxn bcmc bvcmo bvbn hi lo lo hi vdd 0 cmfb
+rshbp bxp bshp 100Meg ac=1T
+bshbp bshp bcmc v = v(bvcmo) - v(bvbn)
+rshbn bxn bshn 100Meg ac=1T
+bshbn bshn bcmc v = v(bvcmo) - v(bvbn)
+
+xcib1 bsp bxn cu16
+xcib2 bsn bxp cu16
+rcibp bsp bcip 100Meg ac=1T
+bcibp bxn bcip v = v(bvcmo) - v(bvcmi)
+rcibn bsn bcin 100Meg ac=1T
+bcibn bxp bcin v = v(bvcmo) - v(bvcmi)
+
+xcsbp btp bbp cu4
+xcsbn btn bbn cu4
+xsw21 btp vref lo hi vdd 0 switch
+xsw22 btn 0 lo hi vdd 0 switch
+xsw23 bbp bsp lo hi vdd 0 switch
+xsw24 bbn bsn lo hi vdd 0 switch
+xsw25 btp vinp hi lo vdd 0 switch
+xsw26 btn vinn hi lo vdd 0 switch
+xsw27 bbp bvcmi hi lo vdd 0 switch
+xsw28 bbn bvcmi hi lo vdd 0 switch
+xcpbp bsp 0 cparasitic c=10f
+xcpbn bsn 0 cparasitic c=10f
+
+xsw29 bxp b2tp hi lo vdd 0 switch
+xsw30 bxn b2tn hi lo vdd 0 switch
+xcs2bp b2tp b2bp cu2
+xcs2bn b2tn b2bn cu2
+xsw31 b2tp bvcmo lo hi vdd 0 switch
+xsw32 b2tn bvcmo lo hi vdd 0 switch
+xsw33 b2bp bvcmi hi lo vdd 0 switch
+xsw34 b2bn bvcmi hi lo vdd 0 switch
+
+.control
+op
+let vocm_a = (v(axp) + v(axn))/2 - v(avcmo)
+let vocm_b = (v(bxp) + v(bxn))/2 - v(bvcmo)
+let vicm_a = (v(asp) + v(asn))/2 - v(avcmi)
+let vicm_b = (v(bsp) + v(bsn))/2 - v(bvcmi)
+let vocm_err_mv = 1000*max(abs(vocm_a), abs(vocm_b))
+let vicm_err_mv = 1000*max(abs(vicm_a), abs(vicm_b))
+let gm_us = 1e6*@n.xotaa.xm2.nsg13_hv_pmos[gm]
+let cgs_ff = 1e15*(@n.xotaa.xm2.nsg13_hv_pmos[cgs] + @n.xotaa.xm2.nsg13_hv_pmos[cgsol])
+if vocm_err_mv > 10 or vicm_err_mv > 10
+  echo operating point off its common mode, no figures
+  quit 1
+end
+print gm_us cgs_ff vocm_err_mv vicm_err_mv
+
+* voltage injection, then current injection, differential
+alter vinjap acmag=1
+alter vinjan acmag=-1
+alter vinjbp acmag=1
+alter vinjbn acmag=-1
+ac dec 20 1 10g
+alter vinjap acmag=0
+alter vinjan acmag=0
+alter vinjbp acmag=0
+alter vinjbn acmag=0
+alter iinjap acmag=1
+alter iinjan acmag=-1
+alter iinjbp acmag=1
+alter iinjbn acmag=-1
+ac dec 20 1 10g
+
+let v1 = (ac1.v(aop) - ac1.v(aon))/2
+let i1 = (ac1.i(vinjap) - ac1.i(vinjan))/2
+let v2 = (v(aop) - v(aon))/2
+let i2 = (i(vinjap) - i(vinjan))/2
+let ta = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+let v1 = (ac1.v(bop) - ac1.v(bon))/2
+let i1 = (ac1.i(vinjbp) - ac1.i(vinjbn))/2
+let v2 = (v(bop) - v(bon))/2
+let i2 = (i(vinjbp) - i(vinjbn))/2
+let tb = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+let ta_db = db(ta)
+let tb_db = db(tb)
+let ta_deg = 180/pi*cph(ta)
+let tb_deg = 180/pi*cph(tb)
+let aa = (ac1.v(aop) - ac1.v(aon))/(ac1.v(asp) - ac1.v(asn))
+let ab = (ac1.v(bop) - ac1.v(bon))/(ac1.v(bsp) - ac1.v(bsn))
+meas ac pha find ta_deg when ta_db=0
+meas ac phb find tb_deg when tb_db=0
+meas ac gaina find vdb(aa) at=10
+meas ac gainb find vdb(ab) at=10
+let gain_db = (gaina + gainb - abs(gaina - gainb))/2
+let pm_deg = 180 + (pha + phb - abs(pha - phb))/2
+print gain_db pm_deg
+.endc
+.end

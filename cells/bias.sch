@@ -1,0 +1,213 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=lp}
+C {ipin.sym} -400 -180 0 0 {name=p2 lab=vref}
+C {iopin.sym} -400 -160 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=vss}
+C {opin.sym} -400 -120 0 0 {name=p5 lab=vbp1}
+C {opin.sym} -400 -100 0 0 {name=p6 lab=vbp2}
+C {opin.sym} -400 -80 0 0 {name=p7 lab=vbpc}
+C {opin.sym} -400 -60 0 0 {name=p8 lab=vbnc}
+C {opin.sym} -400 -40 0 0 {name=p9 lab=vbn}
+C {opin.sym} -400 -20 0 0 {name=p10 lab=vcmo}
+C {opin.sym} -400 0 0 0 {name=p11 lab=vcmi}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pgate}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ngate}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {core mirror, 2.5 uA} -60 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 340 0 0 0 {name=l6 lab=pgate}
+C {lab_pin.sym} 380 30 0 1 {name=l7 lab=pgate}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=M3 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=ngate}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ngate}
+C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
+T {weak inversion} 660 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M4 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=pgate}
+C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=ngate}
+C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=source}
+C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
+T {4x M3} 1020 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R1 w=1u l=100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 -30 0 1 {name=l17 lab=source}
+C {lab_pin.sym} 1440 30 0 1 {name=l18 lab=vss}
+T {sets gm of M3} 1380 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=M5 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 1820 30 0 1 {name=l21 lab=kick}
+C {lab_pin.sym} 1820 0 0 1 {name=l22 lab=vdd}
+T {weak pull-up, under 1 uA} 1740 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M6 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l23 lab=kick}
+C {lab_pin.sym} -20 260 0 0 {name=l24 lab=ngate}
+C {lab_pin.sym} 20 290 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 20 260 0 1 {name=l26 lab=vss}
+T {releases the kick once running} -60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 260 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 230 0 1 {name=l27 lab=pgate}
+C {lab_pin.sym} 340 260 0 0 {name=l28 lab=kick}
+C {lab_pin.sym} 380 290 0 1 {name=l29 lab=ngate}
+C {lab_pin.sym} 380 260 0 1 {name=l30 lab=vss}
+T {start-up device} 300 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 260 0 0 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 230 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 700 260 0 0 {name=l32 lab=pgate}
+C {lab_pin.sym} 740 290 0 1 {name=l33 lab=vbn}
+C {lab_pin.sym} 740 260 0 1 {name=l34 lab=vdd}
+T {quarter current, always on} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 260 0 0 {name=M9 l=2u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 230 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1060 260 0 0 {name=l36 lab=pgate}
+C {lab_pin.sym} 1100 290 0 1 {name=l37 lab=nswitch}
+C {lab_pin.sym} 1100 260 0 1 {name=l38 lab=vdd}
+T {other three quarters} 1020 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 260 0 0 {name=M10 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 230 0 1 {name=l39 lab=nswitch}
+C {lab_pin.sym} 1420 260 0 0 {name=l40 lab=lp}
+C {lab_pin.sym} 1460 290 0 1 {name=l41 lab=vbn}
+C {lab_pin.sym} 1460 260 0 1 {name=l42 lab=vdd}
+T {opens in low power} 1380 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 260 0 0 {name=M11 l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 230 0 1 {name=l43 lab=vbn}
+C {lab_pin.sym} 1780 260 0 0 {name=l44 lab=vbnc}
+C {lab_pin.sym} 1820 290 0 1 {name=l45 lab=nfoot}
+C {lab_pin.sym} 1820 260 0 1 {name=l46 lab=vss}
+T {replica of the OTA cascode} 1740 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M12 l=2u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l47 lab=nfoot}
+C {lab_pin.sym} -20 520 0 0 {name=l48 lab=vbn}
+C {lab_pin.sym} 20 550 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 20 520 0 1 {name=l50 lab=vss}
+T {OTA sink half / 10} -60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 520 0 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 490 0 1 {name=l51 lab=vbn}
+C {lab_pin.sym} 360 550 0 1 {name=l52 lab=vss}
+T {holds vbn against CMFB refresh} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 520 0 0 {name=M13 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 490 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 700 520 0 0 {name=l54 lab=pgate}
+C {lab_pin.sym} 740 550 0 1 {name=l55 lab=vbnc}
+C {lab_pin.sym} 740 520 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 520 0 0 {name=M14 l=2u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 490 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1060 520 0 0 {name=l58 lab=pgate}
+C {lab_pin.sym} 1100 550 0 1 {name=l59 lab=cswitch}
+C {lab_pin.sym} 1100 520 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 520 0 0 {name=M15 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 490 0 1 {name=l61 lab=cswitch}
+C {lab_pin.sym} 1420 520 0 0 {name=l62 lab=lp}
+C {lab_pin.sym} 1460 550 0 1 {name=l63 lab=vbnc}
+C {lab_pin.sym} 1460 520 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 520 0 0 {name=M16 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 490 0 1 {name=l65 lab=vbnc}
+C {lab_pin.sym} 1780 520 0 0 {name=l66 lab=vbnc}
+C {lab_pin.sym} 1820 550 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1820 520 0 1 {name=l68 lab=vss}
+T {long diode, lifts vbnc one overdrive} 1740 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M17 l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l69 lab=vbp1}
+C {lab_pin.sym} -20 780 0 0 {name=l70 lab=vbnc}
+C {lab_pin.sym} 20 810 0 1 {name=l71 lab=afoot}
+C {lab_pin.sym} 20 780 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 780 0 0 {name=M18 l=2u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 750 0 1 {name=l73 lab=afoot}
+C {lab_pin.sym} 340 780 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 380 810 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 380 780 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 780 0 0 {name=M19 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 750 0 1 {name=l77 lab=ahead}
+C {lab_pin.sym} 700 780 0 0 {name=l78 lab=vbpc}
+C {lab_pin.sym} 740 810 0 1 {name=l79 lab=vbp1}
+C {lab_pin.sym} 740 780 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 780 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 750 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1060 780 0 0 {name=l82 lab=vbp1}
+C {lab_pin.sym} 1100 810 0 1 {name=l83 lab=ahead}
+C {lab_pin.sym} 1100 780 0 1 {name=l84 lab=vdd}
+T {OTA top source / 10} 1020 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 780 0 0 {name=M21 l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 750 0 1 {name=l85 lab=vbp2}
+C {lab_pin.sym} 1420 780 0 0 {name=l86 lab=vbnc}
+C {lab_pin.sym} 1460 810 0 1 {name=l87 lab=bfoot}
+C {lab_pin.sym} 1460 780 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 780 0 0 {name=M22 l=2u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 750 0 1 {name=l89 lab=bfoot}
+C {lab_pin.sym} 1780 780 0 0 {name=l90 lab=vbn}
+C {lab_pin.sym} 1820 810 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1820 780 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=M23 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l93 lab=bhead}
+C {lab_pin.sym} -20 1040 0 0 {name=l94 lab=vbpc}
+C {lab_pin.sym} 20 1070 0 1 {name=l95 lab=vbp2}
+C {lab_pin.sym} 20 1040 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1040 0 0 {name=M24 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1010 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 340 1040 0 0 {name=l98 lab=vbp2}
+C {lab_pin.sym} 380 1070 0 1 {name=l99 lab=bhead}
+C {lab_pin.sym} 380 1040 0 1 {name=l100 lab=vdd}
+T {OTA top source / 10} 300 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1040 0 0 {name=M25 l=1u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1010 0 1 {name=l101 lab=vbpc}
+C {lab_pin.sym} 700 1040 0 0 {name=l102 lab=vbnc}
+C {lab_pin.sym} 740 1070 0 1 {name=l103 lab=cfoot}
+C {lab_pin.sym} 740 1040 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1040 0 0 {name=M26 l=2u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 1 {name=l105 lab=cfoot}
+C {lab_pin.sym} 1060 1040 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 1100 1070 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1100 1040 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1040 0 0 {name=M27 l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1010 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1420 1040 0 0 {name=l110 lab=vbpc}
+C {lab_pin.sym} 1460 1070 0 1 {name=l111 lab=vbpc}
+C {lab_pin.sym} 1460 1040 0 1 {name=l112 lab=vdd}
+T {long diode} 1380 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 1040 0 0 {name=R2 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1010 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1800 1070 0 1 {name=l114 lab=vcmo}
+T {3.3 uA divider} 1740 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R3 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1270 0 1 {name=l115 lab=vcmo}
+C {lab_pin.sym} 0 1330 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/rhigh.sym} 360 1300 0 0 {name=R4 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1270 0 1 {name=l117 lab=vref}
+C {lab_pin.sym} 360 1330 0 1 {name=l118 lab=vcmi}
+C {sg13g2_pr/rhigh.sym} 720 1300 0 0 {name=R5 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1270 0 1 {name=l119 lab=vcmi}
+C {lab_pin.sym} 720 1330 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 1300 0 0 {name=C2 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1270 0 1 {name=l121 lab=vcmo}
+C {lab_pin.sym} 1080 1330 0 1 {name=l122 lab=vss}
+T {decoupling} 1020 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1300 0 0 {name=C3 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1270 0 1 {name=l123 lab=vcmo}
+C {lab_pin.sym} 1440 1330 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 1300 0 0 {name=C4 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1270 0 1 {name=l125 lab=vcmo}
+C {lab_pin.sym} 1800 1330 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=C5 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 1 {name=l127 lab=vcmo}
+C {lab_pin.sym} 0 1590 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 360 1560 0 0 {name=C6 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1530 0 1 {name=l129 lab=vcmi}
+C {lab_pin.sym} 360 1590 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 1560 0 0 {name=C7 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1530 0 1 {name=l131 lab=vcmi}
+C {lab_pin.sym} 720 1590 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 1560 0 0 {name=C8 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1530 0 1 {name=l133 lab=vcmi}
+C {lab_pin.sym} 1080 1590 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1440 1560 0 0 {name=C9 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1530 0 1 {name=l135 lab=vcmi}
+C {lab_pin.sym} 1440 1590 0 1 {name=l136 lab=vss}
