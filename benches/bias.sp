@@ -15,7 +15,7 @@ xota2 vcmi vcmi outp2 outn2 vbn vbp2 vbpc vbnc vbn vdd 0 ota
 .nodeset v(xbias.ngate)=0.7 v(xbias.pgate)={vdd-1}
 
 .param tstop={ramp_us*1u + 50u}
-.tran {tstop/4000} {tstop} 0 {tstop/4000}
+.tran {tstop/4000} {tstop} 0 {tstop/20000}
 
 .control
 save @n.xbias.xm3.nsg13_hv_nmos[ids] v(vdd)

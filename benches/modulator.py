@@ -50,10 +50,15 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .include {ROOT}/spice/integ2.spice
 .include {ROOT}/spice/sdm.spice
 
+* reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged against
+* reltol=1e-4 (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI.
+.options reltol=1e-3
+
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
 
 * bench edges
-vvdd vdd 0 {spice(vdd)}
+* The switched summing nodes have no DC solution, so the run powers up from zero (uic).
+vvdd vdd 0 pwl(0 0 1u {spice(vdd)})
 vvref vref_source 0 {spice(vref)}
 rvref vref_source vref 100
 vvinp vinp_source 0 {spice(INPUT_CM + INPUT_CM * dcin)}
@@ -66,7 +71,7 @@ vlp lp_source 0 {spice(lp * vdd)}
 rlp lp_source lp 1k
 
 .save v(clk) v(bs) i(vvdd) i(vvref)
-.tran {spice(step)} {spice(stop)} 0 {spice(step)}
+.tran {spice(step)} {spice(stop)} 0 {spice(step)} uic
 
 .control
 run

@@ -1,0 +1,16 @@
+Time step of the modulator bench
+================================
+
+The first whole-modulator runs at tt took about 800 accepted time points a clock cycle with the project's default
+``reltol=1e-4``. At that rate one run of 289 cycles costs about 30 minutes of CPU, and the 16 runs that the
+locked rows need would not fit in CI.
+
+Cause. The time step is already capped at a hundredth of the clock period, so a cycle needs at least 100 points.
+The rest come from the clock edges. The delay chains of ``clkgen``, the comparator's regeneration and the
+switch edges each force short steps at reltol 1e-4.
+
+Fix. The modulator deck alone sets ``reltol=1e-3``. On 40 cycles at tt, lp = 0 and dcin = +0.5 (scratch runs
+of the modulator deck, stopped early), the two settings gave the same bitstream, x1 within 0.2 mV and x2 within
+4 mV, and the step count fell from 797 to 352 a cycle. Trapezoidal integration halved it again but stopped
+with a time step too small after 16 cycles, and ``trtol=20`` changed the bitstream, so neither was kept. The
+settling and offset benches keep reltol 1e-4, because their figures are read to 0.3 mV.
