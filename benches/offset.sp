@@ -2,7 +2,7 @@ First integrator offset, input shorted, DAC alternating
 .include $ROOT/spice/integ2.spice
 
 .param tclk = 195.3125n
-.param nwarm = 24
+.param nwarm = 12
 .param tmeas = {tclk/2 + nwarm*tclk}
 .param tstop = {tmeas + 17.25*tclk}
 

@@ -21,7 +21,7 @@ covering test belongs to a later part of the work say so, and the missing part s
      - high
      - The bitstream rows run both modes (16 modulator runs per sign-off).
      - ``dc_mean_tt`` and ``dc_mean`` at lp = 0 and 1. A manual run with OTA2's low-power tail cut off is
-       recorded in ``doc/notes/lp-tail-cut.rst``.
+       recorded in the note "Low-power loop with OTA2's bias cut".
    * - R2
      - Start-up was judged against the run's own final current, so a reference that never started read as
        settled. No slow supply ramp was run.

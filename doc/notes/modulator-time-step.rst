@@ -12,5 +12,9 @@ switch edges each force short steps at reltol 1e-4.
 Fix. The modulator deck alone sets ``reltol=1e-3``. On 40 cycles at tt, lp = 0 and dcin = +0.5 (scratch runs
 of the modulator deck, stopped early), the two settings gave the same bitstream, x1 within 0.2 mV and x2 within
 4 mV, and the step count fell from 797 to 352 a cycle. Trapezoidal integration halved it again but stopped
-with a time step too small after 16 cycles, and ``trtol=20`` changed the bitstream, so neither was kept. The
-settling and offset benches keep reltol 1e-4, because their figures are read to 0.3 mV.
+with a time step too small after 16 cycles, and ``trtol=20`` changed the bitstream, so neither was kept.
+
+The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``offset`` bench tried reltol
+1e-3 too, but one of its 16 mismatch samples then stopped with a time step too small at a clock edge
+("trouble with node vref"), and the same sample ran clean at 1e-4 (0.094% FS). It keeps 1e-4 and runs 12
+warm-up cycles instead of 24.
