@@ -51,8 +51,10 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .include {ROOT}/spice/sdm.spice
 
 * reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged against
-* reltol=1e-4 (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI.
-.options reltol=1e-3
+* reltol=1e-4 (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI. With it, runs at
+* ss_cold and ff_cold stopped on a time step too small at the bias core's gate node while it sat
+* still within 0.1 mV; abstol=1e-10 (100 pA against the core's 2.5 uA) clears that.
+.options reltol=1e-3 abstol=1e-10
 
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
 

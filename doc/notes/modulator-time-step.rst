@@ -14,6 +14,12 @@ of the modulator deck, stopped early), the two settings gave the same bitstream,
 4 mV, and the step count fell from 797 to 352 a cycle. Trapezoidal integration halved it again but stopped
 with a time step too small after 16 cycles, and ``trtol=20`` changed the bitstream, so neither was kept.
 
+At reltol 1e-3 the first whole sign-off run lost five of its sixteen modulator runs (all four at ff_cold and
+ss_cold, lp = 1, dcin = -0.5) to a time step too small at the bias core's gate node ``ngate``. A saved run
+shows that node sitting still within 0.1 mV at 0.745 V, so the stop is numerical. abstol=1e-11 carried the
+ss_cold case past its stop in an 8 us run but not ff_cold (stopped 2.4 us in), while abstol=1e-10, 100 pA
+against the core's 2.5 uA, ran ff_cold for 30 us clean. The deck sets ``reltol=1e-3 abstol=1e-10``.
+
 The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``offset`` bench tried reltol
 1e-3 too, but one of its 16 mismatch samples then stopped with a time step too small at a clock edge
 ("trouble with node vref"), and the same sample ran clean at 1e-4 (0.094% FS). It keeps 1e-4 and runs 12

@@ -1,6 +1,6 @@
 """Waveform reading and bench measurements of the modulator."""
 
-from .bench import BenchError, number, setting
+from .bench import BenchError, number, post, setting
 from .measure import (
     CHARGE_GAIN,
     FULL_SCALE,

@@ -1,4 +1,8 @@
 import os
+import sys
+from pathlib import Path
+
+from .waveform import read_wrdata
 
 
 class BenchError(ValueError):
@@ -18,3 +22,17 @@ def number(name):
         return float(text)
     except ValueError:
         raise BenchError(f"{name} is not a number: {text!r}") from None
+
+
+def post(figure, data_file, measure):
+    """Print 'figure = value' from a deck's vout and p2 record; return the exit code."""
+    try:
+        vdd = number("SIGNOFF_VDD")
+        wave = read_wrdata(Path(setting("SIGNOFF_DIR")) / data_file, ["vout", "p2"])
+        value = measure(wave["time"], wave["vout"], wave["p2"], vdd)
+    except (OSError, ValueError) as error:
+        print(f"{figure}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{figure} = {value:.6g}")
+    return 0
