@@ -24,6 +24,8 @@ from sdadc import (
 CLOCK_HZ = {0: 5.12e6, 1: 1.28e6}
 INPUT_CM = 0.6
 WALL_LIMIT_S = 30 * 60
+POWER_UP = 1e-6
+ACCURATE_UNTIL = 3e-6
 DECK = "modulator.sp"
 LOG = "modulator.log"
 DATA = "modulator.txt"
@@ -50,33 +52,39 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .include {ROOT}/spice/integ2.spice
 .include {ROOT}/spice/sdm.spice
 
-* reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged against
-* reltol=1e-4 (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI. With it, runs at
-* ss_cold and ff_cold stopped on a time step too small at the bias core's gate node while it sat
-* still within 0.1 mV; abstol=1e-10 (100 pA against the core's 2.5 uA) clears that.
-.options reltol=1e-3 abstol=1e-10
+* abstol=1e-10 is 100 pA against the bias core's 2.5 uA. At 10 pA, runs at ss_cold and ff_cold
+* stopped on a time step too small at the core's gate node while it sat still within 0.1 mV.
+.options abstol=1e-10
 
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
 
 * bench edges
 * The switched summing nodes have no DC solution, so the run powers up from zero (uic).
-vvdd vdd 0 pwl(0 0 1u {spice(vdd)})
+* lp follows the supply and the clock starts once it is up, as on the chip.
+vvdd vdd 0 pwl(0 0 {spice(POWER_UP)} {spice(vdd)})
 vvref vref_source 0 {spice(vref)}
 rvref vref_source vref 100
 vvinp vinp_source 0 {spice(INPUT_CM + INPUT_CM * dcin)}
 rvinp vinp_source vinp 1k
 vvinn vinn_source 0 {spice(INPUT_CM - INPUT_CM * dcin)}
 rvinn vinn_source vinn 1k
-vclk clk_source 0 pulse(0 {spice(vdd)} 0 1n 1n {spice(high)} {spice(period)})
+vclk clk_source 0 pulse(0 {spice(vdd)} {spice(POWER_UP)} 1n 1n {spice(high)} {spice(period)})
 rclk clk_source clk 50
-vlp lp_source 0 {spice(lp * vdd)}
+vlp lp_source 0 pwl(0 0 {spice(POWER_UP)} {spice(lp * vdd)})
 rlp lp_source lp 1k
 
 .save v(clk) v(bs) i(vvdd) i(vvref)
 .tran {spice(step)} {spice(stop)} 0 {spice(step)} uic
 
 .control
+* Power-up runs at the header's reltol=1e-4, because the bias start-up stopped at 1e-3. Once
+* clocked, reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged
+* (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI.
+stop when time > {spice(ACCURATE_UNTIL)}
 run
+delete all
+option reltol=1e-3
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata {DATA} v(clk) v(bs) i(vvdd) i(vvref)
@@ -139,7 +147,7 @@ def run():
 
     period = 1 / CLOCK_HZ[lp]
     cycles = SETTLE_CYCLES + MEASURED_CYCLES + 1
-    stop = cycles * period
+    stop = POWER_UP + cycles * period
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,

@@ -27,8 +27,11 @@ covering test belongs to a later part of the work say so, and the missing part s
        settled. No slow supply ramp was run.
      - high
      - ``startup_us`` counts from vdd at 90% to the last entry into 5% of the current of a forced-on operating
-       point, and is printed only when reached. Ramps of 10 us and 1 ms, both modes.
-     - ``startup`` row, and the planted fault ``bias_no_startup`` (start-up device disconnected).
+       point. Where that is never reached, the bench prints the time from 90% to the end of the run, a lower
+       bound of 50 us or more, so the row fails and never reads zero. Ramps of 10 us and 1 ms, both modes.
+     - ``startup`` row, and the planted fault ``bias_no_startup`` (start-up device disconnected), which fails the
+       row at ss_cold. At tt the core starts from leakage without its start-up device (4.5 us), so the fault is
+       not seen there. That miss is listed, and the note "Start-up fault and the never-reached figure" has it.
    * - R3
      - The drawn first integrator had no DRC, LVS or extraction check, because the main configuration is of
        kind models.

@@ -16,9 +16,15 @@ with a time step too small after 16 cycles, and ``trtol=20`` changed the bitstre
 
 At reltol 1e-3 the first whole sign-off run lost five of its sixteen modulator runs (all four at ff_cold and
 ss_cold, lp = 1, dcin = -0.5) to a time step too small at the bias core's gate node ``ngate``. A saved run
-shows that node sitting still within 0.1 mV at 0.745 V, so the stop is numerical. abstol=1e-11 carried the
-ss_cold case past its stop in an 8 us run but not ff_cold (stopped 2.4 us in), while abstol=1e-10, 100 pA
-against the core's 2.5 uA, ran ff_cold for 30 us clean. The deck sets ``reltol=1e-3 abstol=1e-10``.
+shows that node sitting still within 0.1 mV at 0.745 V once the supply is up, and abstol=1e-10 (100 pA
+against the core's 2.5 uA) cleared the stops that came after power-up. Two stops remained during the vdd ramp
+itself (ss_cold and ff_cold at lp = 1, 0.2 to 0.4 us in, with vdd between 0.8 and 1.3 V), where the start-up device hands
+over to the core. A 5 us ramp and abstol=1e-9 did not clear them, and reltol 1e-4 did.
+
+The deck therefore powers up at the header's reltol=1e-4 with ``abstol=1e-10``, stops at 3 us (1 us of ramp,
+then 2 us of clock), and resumes at reltol 1e-3 for the rest of the run. lp follows the supply ramp and the clock
+starts once vdd is up, as on the chip. A scratch run of the failing ss_cold case took 2933 steps for the first
+3 us and then 367 a cycle.
 
 The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``offset`` bench tried reltol
 1e-3 too, but one of its 16 mismatch samples then stopped with a time step too small at a clock edge
