@@ -10,7 +10,7 @@ CONFIG   := signoff/sdadc.toml
 # benches and tests run the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv pytest signoff test modulator bench clean
+.PHONY: all netlist venv pytest signoff test modulator bench blocks clean
 
 all: netlist
 
@@ -51,6 +51,15 @@ BENCH  ?= settle1
 CORNER ?= tt
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches that no locked row uses, at every corner
+BLOCKS  := tgate comparator clkgen
+CORNERS := tt ss_cold ss_hot ff_cold
+blocks: netlist
+	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/blocks/$$bench-$$corner \
+	    | grep "^$$bench " || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -30,3 +30,9 @@ The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``
 1e-3 too, but one of its 16 mismatch samples then stopped with a time step too small at a clock edge
 ("trouble with node vref"), and the same sample ran clean at 1e-4 (0.094% FS). It keeps 1e-4 and runs 12
 warm-up cycles instead of 24.
+
+Still open. With this deck both runs at ff_cold and lp = 0 stop again at ``ngate``, 26 and 35 us into the run, in
+the clocked part at reltol 1e-3, so the ``dc_mean`` row has no figure there and stays in the pending list. A
+scratch run of the dcin = +0.5 case to 28 us passed its stop with ``abstol=1e-9`` in the clocked part, and
+``gmin=1e-10`` did not help. The next step is to find what the PSP model of the core devices does at ff_cold
+that needs such tolerances, rather than to loosen them further.
