@@ -23,9 +23,46 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 Every figure below comes from the transistor schematics (xschem leaf cells, SPICE above them) with the kit's
 `cparasitic` wire loads, simulated in ngspice. Nothing is drawn or extracted yet, and the Python model is not
-built yet. Each figure names the run that made it.
+built yet, so no figure comes from an extraction or the model. The figures come from the `.ci/run` of commit
+ebc2a59 on a clean clone here on 2026-12-20, which ran `signoff run signoff/sdadc.toml` whole and ended in
+SIGNOFF OPEN. Each column is the worst value at that corner over both modes and, where they apply, both inputs,
+both supply ramps or the 16 mismatch samples.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|---|---|
+| OTA1 DC gain (`ota1_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB |
+| OTA2 DC gain (`ota2_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB |
+| OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.5 | 83.3 | 86.5 | 79.3 | deg |
+| OTA2 phase margin, lower of p1 and p2 (`ota2_pm`) | ≥ 60 | 69.5 | 69.5 | 70.2 | 68.4 | deg |
+| CMFB1 phase margin in hold (`cmfb1_pm`) | ≥ 45 | 86.8 | 86.8 | 89.0 | 85.5 | deg |
+| CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 71.0 | 70.9 | 70.7 | 71.6 | deg |
+| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 35.9 | 44.6 | 47.0 | 27.9 | ns |
+| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 102 | 136 | 121 | 84 | ns |
+| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.024 | 0.024 | 0.048 | 0.024 at lp = 1, none at lp = 0 | % FS |
+| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.28 | | | | % FS |
+| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.30 | | | | % FS |
+| Power, fast (`power_fast`) | ≤ 2.4 | 1.67 | | | | mW |
+| Power, low power (`power_lp`) | ≤ 0.7 | 0.443 | | | | mW |
+| Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us |
+
+At ff_cold in fast mode both modulator runs stop in ngspice with a time step too small at the bias core's gate
+node, so `dc_mean` has no figure there and stands in `signoff/pending`. The same runs in low-power mode pass.
+The SNDR rows, the model's agreement with the transistors and the decimator rows wait for the model and the
+sinc3 decimator, and are also pending.
+
+The input pair of OTA1 has gm = 416 uS and Cgs = 221 fF per device at ss_hot in fast mode (166 uS and 157 fF in
+low-power mode), against the settling floor of 250 uS at the full tail. Every AC bench held its output common
+mode within 1 mV of VCMO and its OTA input common mode within 1.3 mV of VCMI.
+
+The block benches that no locked row uses ran by hand (`signoff sim signoff/sdadc.toml BENCH --corner C`, the
+same runs as `make blocks`) on the same cells:
+
+| Figure | Budget | tt | ss_cold | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|---|---|
+| Switch on-resistance, worst over 0 to 1.2 V and VCMO ± 0.9 V (`tgate`) | ≤ 2000 | 952 | 1289 | 1526 | 606 | Ohm |
+| Comparator decision for 1 mV (`comparator`) | ≤ 10 at ss_cold | 0.88 | 0.95 | 1.35 | 0.61 | ns |
+| Non-overlap gap, smallest (`clkgen`) | ≥ 2 at ff_cold | 3.56 | 3.42 | 5.37 | 2.40 | ns |
+| Non-overlap gap, largest (`clkgen`) | ≤ 8 at ss_cold | 3.59 | 3.42 | 5.40 | 2.43 | ns |
 
 ## Ports of `sdm`
 
@@ -50,7 +87,8 @@ make test
 ```
 
 Both build what they need first: the netlists of the xschem cells (`make netlist`) and a Python venv with the
-packages in `requirements.txt`. `make bench BENCH=settle1 CORNER=ss_hot` runs one bench at one corner.
+packages in `requirements.txt`. `make bench BENCH=settle1 CORNER=ss_hot` runs one bench at one corner, and
+`make blocks` runs the switch, comparator and clock-generator benches at every corner.
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice, xschem and the
 IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/sdadc.toml` judges every locked limit at every corner, and
@@ -71,4 +109,10 @@ only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Benchmark
 
-BENCHMARK
+One modulator run (289 clock cycles, 1 us of power-up first) at tt in fast mode took 383 accepted time steps
+a cycle and 943 s of CPU time, in the same `.ci/run` (eight runs shared the 8 cores). Low-power runs take about
+as many steps, because the time step is capped at a hundredth of the clock period (389 a cycle, 980 s).
+Across all corners a run took 940 to 1240 s.
+
+The whole `.ci/run` on a clean clone took 48 minutes of wall time and 370 minutes of CPU time on this 8-core
+machine, over the 30-minute aim and within the 120-minute limit. The 16 modulator runs are most of it.
