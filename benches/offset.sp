@@ -25,15 +25,7 @@ vcm vcms 0 0.6
 rinp vcms vinp 1k
 rinn vcms vinn 1k
 
-xbias lp vref vdd 0 vbp1 vbp2 vbpc vbnc vbn vcmo vcmi bias
-xclk clk v p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
-xdut vinp vinn x1p x1n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb vbp1 vbpc vbnc vbn vdd 0 integ1
-
-* next stages as in the modulator
-xint2 x1p x1n x2p x2n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb vbp2 vbpc vbnc vbn vdd 0 integ2
-xcmp x2p x2n p1 q qb vdd 0 comparator
+.include $ROOT/benches/integ1_chain.inc
 
 .save v(x1p) v(x1n) v(p2)
 .tran 0.5n {tstop} {tmeas} {tclk/100} uic

@@ -31,15 +31,7 @@ vinns vinns 0 pwl(0 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 0)
 rinp vinps vinp 1k
 rinn vinns vinn 1k
 
-xbias lp vref vdd 0 vbp1 vbp2 vbpc vbnc vbn vcmo vcmi bias
-xclk clk v p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
-xdut vinp vinn x1p x1n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb vbp1 vbpc vbnc vbn vdd 0 integ1
-
-* next stages as in the modulator
-xint2 x1p x1n x2p x2n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb vbp2 vbpc vbnc vbn vdd 0 integ2
-xcmp x2p x2n p1 q qb vdd 0 comparator
+.include $ROOT/benches/integ1_chain.inc
 
 .save v(x1p) v(x1n) v(p2)
 .tran 0.2n {tstop} {tstep0} {tclk/400} uic
