@@ -12,11 +12,6 @@ rhi hisrc hi 50
 vlosrc losrc 0 0
 rlo losrc lo 50
 
-.subckt switch a b en enb vdd vss
-xn a en b vss sg13_hv_nmos w=1.5u l=0.45u ng=1
-xp a enb b vdd sg13_hv_pmos w=3u l=0.4u ng=1
-.ends
-
 .subckt cu1 a b
 xc a b cap_cmim w=10u l=10u
 .ends
@@ -34,7 +29,7 @@ x2 a b cu2
 
 * p2 network: Cs2 and Ca2 on the summing node
 xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi bias
-xotaa asp asn aop aon acmc avbp2 avbpc avbnc avbn vdd 0 ota
+xotaa asp asn aop aon acmc avbp2 avbpc avbnc avbn vdd 0 ota2
 vinjap aop axp dc 0 ac 0
 vinjan aon axn dc 0 ac 0
 iinjap 0 aop dc 0 ac 0
@@ -57,16 +52,16 @@ bcin axp acin v = v(avcmo) - v(avcmi)
 
 xcsap atp abp cu2
 xcsan atn abn cu2
-xsw1 atp avcmo hi lo vdd 0 switch
-xsw2 atn avcmo hi lo vdd 0 switch
-xsw3 abp asp hi lo vdd 0 switch
-xsw4 abn asn hi lo vdd 0 switch
+xsw1 atp avcmo hi lo vdd 0 tgate
+xsw2 atn avcmo hi lo vdd 0 tgate
+xsw3 abp asp hi lo vdd 0 tgate
+xsw4 abn asn hi lo vdd 0 tgate
 xcaap aap acp cu1
 xcaan aan acn cu1
-xsw5 aap vref hi lo vdd 0 switch
-xsw6 aan 0 hi lo vdd 0 switch
-xsw7 acp asp hi lo vdd 0 switch
-xsw8 acn asn hi lo vdd 0 switch
+xsw5 aap vref hi lo vdd 0 tgate
+xsw6 aan 0 hi lo vdd 0 tgate
+xsw7 acp asp hi lo vdd 0 tgate
+xsw8 acn asn hi lo vdd 0 tgate
 xcpa asp 0 cparasitic c=10f
 xcpb asn 0 cparasitic c=10f
 
@@ -76,7 +71,7 @@ xclb axn 0 cparasitic c=30f
 
 * p1 network: Ci2 alone, Cs2 and Ca2 sampling elsewhere
 xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi bias
-xotab bsp bsn bop bon bcmc bvbp2 bvbpc bvbnc bvbn vdd 0 ota
+xotab bsp bsn bop bon bcmc bvbp2 bvbpc bvbnc bvbn vdd 0 ota2
 vinjbp bop bxp dc 0 ac 0
 vinjbn bon bxn dc 0 ac 0
 iinjbp 0 bop dc 0 ac 0
@@ -98,6 +93,24 @@ xcpbn bsn 0 cparasitic c=10f
 
 xclbp bxp 0 cparasitic c=30f
 xclbn bxn 0 cparasitic c=30f
+
+* CMFB range: a copy of OTA2 with its outputs held at VCMO and cmc swept
+* The low end is the cmc at which the cmc device carries 10% of its operating current, so it
+* is all but off. The high end is the cmc at which it leaves saturation (vds = vdsat).
+* We do not take the ends from the open-loop output common mode, because its gain from cmc
+* is about 60 dB and the VCMO +-0.5 V window spans only about 1 mV of cmc.
+* The copy takes the p2 network's bias through buffers. A bias cell of its own, or the bias
+* lines themselves, moved that network's operating point (ss_cold, lp = 1) or its loop gain.
+ebp2 cvbp2 0 avbp2 0 1
+ebpc cvbpc 0 avbpc 0 1
+ebnc cvbnc 0 avbnc 0 1
+ebn cvbn 0 avbn 0 1
+ecmi cvcmi 0 avcmi 0 1
+ecmo cvcmo 0 avcmo 0 1
+xotac cvcmi cvcmi cop con ccmc cvbp2 cvbpc cvbnc cvbn vdd 0 ota2
+eop cop 0 cvcmo 0 1
+eon con 0 cvcmo 0 1
+vcmc ccmc 0 0
 
 .control
 op
@@ -147,5 +160,31 @@ meas ac pha find ta_deg when ta_db=0
 meas ac phb find tb_deg when tb_db=0
 let pm_deg = 180 + (pha + phb - abs(pha - phb))/2
 print pm_deg
+
+* cmc range ends
+save all @n.xotac.xm12.nsg13_hv_nmos[ids] @n.xotac.xm12.nsg13_hv_nmos[vdss]
+dc vcmc 0 2 2m
+let ids = @n.xotac.xm12.nsg13_hv_nmos[ids]
+let sat = v(xotac.foldp) - @n.xotac.xm12.nsg13_hv_nmos[vdss]
+let cut_a = 0.1*op1.@n.xotaa.xm12.nsg13_hv_nmos[ids]
+let cut_b = 0.1*op1.@n.xotab.xm12.nsg13_hv_nmos[ids]
+let cmc_cut_a = -1
+let cmc_cut_b = -1
+let cmc_sat = -1
+meas dc cmc_cut_a when ids=$&cut_a rise=1
+meas dc cmc_cut_b when ids=$&cut_b rise=1
+meas dc cmc_sat when sat=0 fall=1
+if cmc_cut_a < 0 or cmc_cut_b < 0 or cmc_sat < 0
+  echo cmc range end not found, no figures
+  quit 1
+end
+let cmc_v = op1.v(acmc)
+let low_a = cmc_v - cmc_cut_a
+let low_b = op1.v(bcmc) - cmc_cut_b
+let high_a = cmc_sat - cmc_v
+let high_b = cmc_sat - op1.v(bcmc)
+let cmc_low_margin_mv = 1000*(low_a + low_b - abs(low_a - low_b))/2
+let cmc_high_margin_mv = 1000*(high_a + high_b - abs(high_a - high_b))/2
+print cmc_v cmc_low_margin_mv cmc_high_margin_mv
 .endc
 .end

@@ -12,11 +12,6 @@ rhi hisrc hi 50
 vlosrc losrc 0 0
 rlo losrc lo 50
 
-.subckt switch a b en enb vdd vss
-xn a en b vss sg13_hv_nmos w=1.5u l=0.45u ng=1
-xp a enb b vdd sg13_hv_pmos w=3u l=0.4u ng=1
-.ends
-
 .subckt cu1 a b
 xc a b cap_cmim w=10u l=10u
 .ends
@@ -34,7 +29,7 @@ x2 a b cu2
 
 * p2 network: Cs2 and Ca2 on the summing node
 xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi bias
-xotaa asp asn aop aon acmc avbp2 avbpc avbnc avbn vdd 0 ota
+xotaa asp asn aop aon acmc avbp2 avbpc avbnc avbn vdd 0 ota2
 vinjap aop axp dc 0 ac 0
 vinjan aon axn dc 0 ac 0
 iinjap 0 aop dc 0 ac 0
@@ -57,16 +52,16 @@ bcin axp acin v = v(avcmo) - v(avcmi)
 
 xcsap atp abp cu2
 xcsan atn abn cu2
-xsw1 atp avcmo hi lo vdd 0 switch
-xsw2 atn avcmo hi lo vdd 0 switch
-xsw3 abp asp hi lo vdd 0 switch
-xsw4 abn asn hi lo vdd 0 switch
+xsw1 atp avcmo hi lo vdd 0 tgate
+xsw2 atn avcmo hi lo vdd 0 tgate
+xsw3 abp asp hi lo vdd 0 tgate
+xsw4 abn asn hi lo vdd 0 tgate
 xcaap aap acp cu1
 xcaan aan acn cu1
-xsw5 aap vref hi lo vdd 0 switch
-xsw6 aan 0 hi lo vdd 0 switch
-xsw7 acp asp hi lo vdd 0 switch
-xsw8 acn asn hi lo vdd 0 switch
+xsw5 aap vref hi lo vdd 0 tgate
+xsw6 aan 0 hi lo vdd 0 tgate
+xsw7 acp asp hi lo vdd 0 tgate
+xsw8 acn asn hi lo vdd 0 tgate
 xcpa asp 0 cparasitic c=10f
 xcpb asn 0 cparasitic c=10f
 
@@ -76,7 +71,7 @@ xclb axn 0 cparasitic c=30f
 
 * p1 network: Ci2 alone, Cs2 and Ca2 sampling elsewhere
 xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi bias
-xotab bsp bsn bop bon bcmc bvbp2 bvbpc bvbnc bvbn vdd 0 ota
+xotab bsp bsn bop bon bcmc bvbp2 bvbpc bvbnc bvbn vdd 0 ota2
 vinjbp bop bxp dc 0 ac 0
 vinjbn bon bxn dc 0 ac 0
 iinjbp 0 bop dc 0 ac 0

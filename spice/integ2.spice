@@ -42,7 +42,7 @@ xci2n1 sumn outn cap_cmim w=10u l=10u
 xci2n2 sumn outn cap_cmim w=10u l=10u
 xci2n3 sumn outn cap_cmim w=10u l=10u
 
-xota sumn sump outp outn cmc vbp vbpc vbnc vbn vdd vss ota
+xota sumn sump outp outn cmc vbp vbpc vbnc vbn vdd vss ota2
 xcmfb outp outn cmc vcmo vbn p1 p1b p2 p2b vdd vss cmfb
 
 * estimated wire loads
