@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,7 +11,7 @@ CONFIG   := signoff/sdadc.toml
 # benches and tests run the project's venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv pytest signoff test modulator bench blocks crossings clean
+.PHONY: all netlist venv pytest signoff test modulator bench blocks crossings clean layout
 
 all: netlist
 
@@ -33,8 +34,17 @@ $(VENV)/.done: requirements.txt
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlist venv
-	signoff run $(CONFIG)
+# Both configurations run at once and print their reports one after the other. The drawn integrator's
+# own run is short, so it fits beside the modulator runs of the main one.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: netlist venv layout
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	for config in $(CONFIGS); do wait -n || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # every test: unit tests, then the whole sign-off, then what stays open
 test: pytest signoff
@@ -53,7 +63,7 @@ BENCH  ?= settle1
 CORNER ?= tt
 BENCH_OUT = build/signoff/bench/$(BENCH)-$(CORNER)
 FIGURES_modulator := mean_error_pct power_mw
-bench: netlist venv
+bench: netlist venv layout
 	@status=0; signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BENCH_OUT) || status=$$?; \
 	cat $(BENCH_OUT)/spec/table.md || exit 1; \
 	if [ -z "$(FIGURES_$(BENCH))" ]; then exit $$status; fi; \
@@ -65,7 +75,7 @@ bench: netlist venv
 # block benches that no locked row uses, at every corner
 BLOCKS  := tgate comparator clkgen
 CORNERS := tt ss_cold ss_hot ff_cold
-blocks: netlist
+blocks: netlist layout
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/blocks/$$bench-$$corner \
 	    | grep "^$$bench " || exit 1; \
@@ -77,7 +87,7 @@ CROSSINGS      := crossings/crossings.toml
 CROSS_BENCHES  := ota1 ota2 cmfb1 cmfb2 settle1 bias tgate comparator clkgen
 CROSS_CORNERS  := ss_cold_high ff_hot_low ss_bcs ff_wcs
 CROSS_LOGS     := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench)-$(corner).log))
-crossings: netlist venv
+crossings: netlist venv layout
 	@rm -rf build/crossings
 	@status=0; $(MAKE) --no-print-directory -k -j4 $(CROSS_LOGS) || status=$$?; \
 	cat $(CROSS_LOGS); exit $$status
@@ -89,3 +99,20 @@ build/crossings/%.log:
 
 clean:
 	rm -rf build
+
+# the drawn first integrator, and its picture for the docs
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/integ1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || (tail -20 build/layout/magic.log; exit 1)
+	@test -s build/layout/integ1.gds
+
+layout-png: layout
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; \
+	  view = lay.LayoutView(); view.load_layout("build/layout/integ1.gds"); \
+	  view.load_layer_props("$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"); \
+	  view.max_hier(); view.zoom_fit(); view.save_image("doc/integ1_layout.png", 700, 1000)'

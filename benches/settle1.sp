@@ -1,5 +1,13 @@
 First integrator settling, u = +FS against v = -1
 .include $ROOT/spice/integ2.spice
+* leaf cells for a configuration that lists only integ1
+.include $ROOT/build/netlist/ota.spice
+.include $ROOT/build/netlist/ota2.spice
+.include $ROOT/build/netlist/cmfb.spice
+.include $ROOT/build/netlist/tgate.spice
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/clkgen.spice
+.include $ROOT/build/netlist/comparator.spice
 
 .param tclk = {lp > 0.5 ? 781.25n : 195.3125n}
 .param nwarm = 16

@@ -93,10 +93,3 @@ C {lab_pin.sym} 380 750 0 1 {name=l53 lab=foldn}
 C {lab_pin.sym} 340 780 0 0 {name=l54 lab=cmc}
 C {lab_pin.sym} 380 810 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 380 780 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 780 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 750 0 1 {name=l57 lab=outp}
-C {lab_pin.sym} 720 810 0 1 {name=l58 lab=vss}
-T {output wiring} 660 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 780 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 750 0 1 {name=l59 lab=outn}
-C {lab_pin.sym} 1080 810 0 1 {name=l60 lab=vss}

@@ -64,11 +64,4 @@ xci1n15 sumn outn cap_cmim w=10u l=10u
 xota sumn sump outp outn cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb outp outn cmc vcmo vbn p1 p1b p2 p2b vdd vss cmfb
 
-* estimated wire loads
-xwsp  sp   vss cparasitic c=10f
-xwsn  sn   vss cparasitic c=10f
-xwsmp sump vss cparasitic c=15f
-xwsmn sumn vss cparasitic c=15f
-xwip  inp  vss cparasitic c=10f
-xwin  inn  vss cparasitic c=10f
 .ends integ1
