@@ -100,7 +100,7 @@ build/crossings/%.log:
 clean:
 	rm -rf build
 
-# the drawn first integrator, and its picture for the docs
+# the drawn first integrator, its extraction for simulation, and its picture for the docs
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -110,6 +110,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	  || (tail -20 build/layout/magic.log; exit 1)
 	@test -s build/layout/integ1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 \
+	  || (tail -20 build/layout/extract.log; exit 1)
+	@grep -q "^folded" build/layout/extract.log && test -s build/layout/integ1.pex.spice
 
 layout-png: layout
 	$(PYTHON_EXE) -c 'import klayout.lay as lay; \

@@ -9,7 +9,7 @@ xbias lp vref vdd 0 vbp1 vbp2 vbpc vbnc vbn vcmo vcmi bias
 
 * next stage: the bias inputs of both OTAs
 xota1 vcmi vcmi outp1 outn1 vbn vbp1 vbpc vbnc vbn vdd 0 ota
-xota2 vcmi vcmi outp2 outn2 vbn vbp2 vbpc vbnc vbn vdd 0 ota
+xota2 vcmi vcmi outp2 outn2 vbn vbp2 vbpc vbnc vbn vdd 0 ota2
 
 * Forced-on hint for the reference op, the start-up device may be missing.
 .nodeset v(xbias.ngate)=0.7 v(xbias.pgate)={vdd-1}

@@ -15,11 +15,6 @@ vinsrc insrc 0 {vref/2}
 rinp insrc vinp 1k
 rinn insrc vinn 1k
 
-.subckt switch a b en enb vdd vss
-xn a en b vss sg13_hv_nmos w=1.5u l=0.45u ng=1
-xp a enb b vdd sg13_hv_pmos w=3u l=0.4u ng=1
-.ends
-
 .subckt cu1 a b
 xc a b cap_cmim w=10u l=10u
 .ends
@@ -66,25 +61,28 @@ bcin axp acin v = v(avcmo) - v(avcmi)
 
 xcsap atp abp cu4
 xcsan atn abn cu4
-xsw1 atp vref hi lo vdd 0 switch
-xsw2 atn 0 hi lo vdd 0 switch
-xsw3 abp asp hi lo vdd 0 switch
-xsw4 abn asn hi lo vdd 0 switch
-xsw5 atp vinp lo hi vdd 0 switch
-xsw6 atn vinn lo hi vdd 0 switch
-xsw7 abp avcmi lo hi vdd 0 switch
-xsw8 abn avcmi lo hi vdd 0 switch
-xcpa asp 0 cparasitic c=10f
-xcpb asn 0 cparasitic c=10f
+xsw1 atp vref hi lo vdd 0 tgate
+xsw2 atn 0 hi lo vdd 0 tgate
+xsw3 abp asp hi lo vdd 0 tgate
+xsw4 abn asn hi lo vdd 0 tgate
+xsw5 atp vinp lo hi vdd 0 tgate
+xsw6 atn vinn lo hi vdd 0 tgate
+xsw7 abp avcmi lo hi vdd 0 tgate
+xsw8 abn avcmi lo hi vdd 0 tgate
+* wiring of the drawn integ1, as its extraction gives it
+xcpa asp 0 cparasitic c=135f
+xcpb asn 0 cparasitic c=135f
+xcoa axp 0 cparasitic c=145f
+xcob axn 0 cparasitic c=145f
 
-xsw9 axp a2tp lo hi vdd 0 switch
-xsw10 axn a2tn lo hi vdd 0 switch
+xsw9 axp a2tp lo hi vdd 0 tgate
+xsw10 axn a2tn lo hi vdd 0 tgate
 xcs2p a2tp a2bp cu2
 xcs2n a2tn a2bn cu2
-xsw11 a2tp avcmo hi lo vdd 0 switch
-xsw12 a2tn avcmo hi lo vdd 0 switch
-xsw13 a2bp avcmi hi lo vdd 0 switch
-xsw14 a2bn avcmi hi lo vdd 0 switch
+xsw11 a2tp avcmo hi lo vdd 0 tgate
+xsw12 a2tn avcmo hi lo vdd 0 tgate
+xsw13 a2bp avcmi hi lo vdd 0 tgate
+xsw14 a2bn avcmi hi lo vdd 0 tgate
 
 * p1 network: Cs1 samples the input, Cs2 samples the output
 xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi bias
@@ -108,25 +106,27 @@ bcibn bxp bcin v = v(bvcmo) - v(bvcmi)
 
 xcsbp btp bbp cu4
 xcsbn btn bbn cu4
-xsw21 btp vref lo hi vdd 0 switch
-xsw22 btn 0 lo hi vdd 0 switch
-xsw23 bbp bsp lo hi vdd 0 switch
-xsw24 bbn bsn lo hi vdd 0 switch
-xsw25 btp vinp hi lo vdd 0 switch
-xsw26 btn vinn hi lo vdd 0 switch
-xsw27 bbp bvcmi hi lo vdd 0 switch
-xsw28 bbn bvcmi hi lo vdd 0 switch
-xcpbp bsp 0 cparasitic c=10f
-xcpbn bsn 0 cparasitic c=10f
+xsw21 btp vref lo hi vdd 0 tgate
+xsw22 btn 0 lo hi vdd 0 tgate
+xsw23 bbp bsp lo hi vdd 0 tgate
+xsw24 bbn bsn lo hi vdd 0 tgate
+xsw25 btp vinp hi lo vdd 0 tgate
+xsw26 btn vinn hi lo vdd 0 tgate
+xsw27 bbp bvcmi hi lo vdd 0 tgate
+xsw28 bbn bvcmi hi lo vdd 0 tgate
+xcpbp bsp 0 cparasitic c=135f
+xcpbn bsn 0 cparasitic c=135f
+xcobp bxp 0 cparasitic c=145f
+xcobn bxn 0 cparasitic c=145f
 
-xsw29 bxp b2tp hi lo vdd 0 switch
-xsw30 bxn b2tn hi lo vdd 0 switch
+xsw29 bxp b2tp hi lo vdd 0 tgate
+xsw30 bxn b2tn hi lo vdd 0 tgate
 xcs2bp b2tp b2bp cu2
 xcs2bn b2tn b2bn cu2
-xsw31 b2tp bvcmo lo hi vdd 0 switch
-xsw32 b2tn bvcmo lo hi vdd 0 switch
-xsw33 b2bp bvcmi hi lo vdd 0 switch
-xsw34 b2bn bvcmi hi lo vdd 0 switch
+xsw31 b2tp bvcmo lo hi vdd 0 tgate
+xsw32 b2tn bvcmo lo hi vdd 0 tgate
+xsw33 b2bp bvcmi hi lo vdd 0 tgate
+xsw34 b2bn bvcmi hi lo vdd 0 tgate
 
 .control
 op

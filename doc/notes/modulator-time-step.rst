@@ -32,7 +32,7 @@ The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``
 warm-up cycles instead of 24.
 
 Still open. With this deck both runs at ff_cold and lp = 0 stop again at ``ngate``, 26 and 35 us into the run, in
-the clocked part at reltol 1e-3, so the ``dc_mean`` row has no figure there and stays in the pending list. A
-scratch run of the dcin = +0.5 case to 28 us passed its stop with ``abstol=1e-9`` in the clocked part, and
-``gmin=1e-10`` did not help. The next step is to find what the PSP model of the core devices does at ff_cold
-that needs such tolerances, rather than to loosen them further.
+the clocked part at reltol 1e-3, so the ``dc_mean`` row has no figure there and stays in the pending list. The
+note "Fast-mode stop at ff_cold" shows that the core is not disturbed there and that the stop is a convergence
+failure at a clock edge elsewhere, which ngspice reports under the name of ``ngate``. Neither ``abstol=1e-9`` nor
+``gmin=1e-10`` removes it, and ``abstol=1e-9`` only moves it to another clock edge.
