@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by readers who had no part in it, and a second set of cases was
-raised later against the plan and the specification. Each case below held for the plan as written. The table
+raised later against the plan and the specification. Each case R1 to S3 held for the plan as written. The first
+circuit was reviewed the same way once it had landed, and its cases are T1 to T5. The table
 keeps the failing case, how bad it was, what was changed, and the bench or run that now covers it. Rows whose
 covering test belongs to a later part of the work say so, and the missing part stands in ``signoff/pending``.
 
@@ -103,3 +104,37 @@ covering test belongs to a later part of the work say so, and the missing part s
      - Each integrating capacitor's 1 TOhm path runs through a bench source of VCMO - VCMI, and each AC bench
        fails unless the OTA input common mode is within 10 mV of VCMI.
      - ``ota1``, ``ota2``, ``cmfb1``, ``cmfb2`` at every corner.
+   * - T1
+     - OTA2 drew OTA1's current, because the ``vbp2`` replica equals ``vbp1``, so fast-mode power was 1.67 mW
+       against the planned 1.34 mW. Halving only its tail and tops would leave CMFB2's device cut off.
+     - medium
+     - OTA2 is its own cell, ``ota2``, with every device at half its finger count on the same bias lines, so
+       every current is exactly half and ``cmc`` balances at the same level.
+     - ``ota2`` and ``cmfb2`` at every corner, both modes. ``cmfb2`` prints ``cmc`` and its distance from both
+       ends of its range (52 mV or more). ``power_fast`` at tt.
+   * - T2
+     - The AC benches switched their networks through a private switch of half the ``tgate`` size, so their
+       margins belonged to a lighter circuit (80.8 deg against 77.9 deg at ff_cold).
+     - medium
+     - Every AC bench instantiates ``tgate``. The OTA1 benches also carry the wiring that the extraction of the
+       drawn ``integ1`` gives (135 fF at each summing node, 145 fF at each output).
+     - ``ota1``, ``ota2``, ``cmfb1``, ``cmfb2`` at every corner.
+   * - T3
+     - At ff, 105 C and 3.0 V, OTA1's gain fell to 64.4 dB at 0.6 V swing per side, beyond the signed corners.
+     - medium
+     - The crossings were run for every block's shortest bench. See "Crossings of the operating range".
+     - ``make crossings``, recorded in "Crossings of the operating range".
+   * - T4
+     - Both fast-mode modulator runs at ff_cold stopped with a time step too small at the bias core's gate node,
+       so the stop might hide a disturbance of the core by the clocked loads.
+     - medium
+     - Probed with the clock running. The core holds within 39 uV and is not disturbed. The stop is a
+       convergence failure inside a clock edge, which ngspice reports under the name of ``ngate``. See the
+       notes "Fast-mode stop at ff_cold" and "Time step of the modulator bench".
+     - ``dc_mean`` at ff_cold, lp = 0, both inputs.
+   * - T5
+     - The reference nodes are 230 kOhm dividers with 4.7 pF, so VCMI sits 25 mV over VREF/2 at ss_cold with
+       steps of a few mV at each phase. The charge is common mode and the rows are unaffected.
+     - low
+     - None in the circuit. The datasheet will state the reference-node levels.
+     - The modulator bench at ss_cold and ff_cold. The crossings runs watch the OTA input common mode.
