@@ -23,7 +23,7 @@ from sdadc import (
 
 CLOCK_HZ = {0: 5.12e6, 1: 1.28e6}
 INPUT_CM = 0.6
-WALL_LIMIT_S = 30 * 60
+WALL_LIMIT_S = 45 * 60
 POWER_UP = 1e-6
 ACCURATE_UNTIL = 3e-6
 DECK = "modulator.sp"
@@ -54,7 +54,9 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 
 * abstol=1e-10 is 100 pA against the bias core's 2.5 uA. At 10 pA, runs at ss_cold and ff_cold
 * stopped on a time step too small at the core's gate node while it sat still within 0.1 mV.
-.options abstol=1e-10
+* KLU in place of the default sparse solver, because with the sparse one the fast-mode runs at ff_cold
+* stopped inside clock edges, where the step is cut until the matrix can't be solved.
+.options abstol=1e-10 klu
 
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
 

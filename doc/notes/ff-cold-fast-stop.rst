@@ -73,13 +73,37 @@ the stop to another clock edge between 14 and 35 us and none removed it. We ther
 cell, and ``bias`` is left as it was. A filter capacitor on the core gates is not needed against clock coupling
 either, since the core already holds within 39 uV.
 
+Fix
+---
+
+With the bias cell cleared, we changed the linear solver. The step is cut by eight at each failure, and at a few
+zeptoseconds the capacitors' companion conductances (C/h) stand some twenty decades above the smallest ones in the
+matrix, so the sparse solver's pivots no longer carry the solution. ngspice's KLU solver pivots with a block
+triangular form first. The modulator deck now sets ``.options klu`` and nothing else changed. These runs used the
+deck of the modulator bench on the circuit with ``ota2`` and the extracted ``integ1``:
+
+=====================================  =========================  =========================
+Run                                    sparse solver              KLU
+=====================================  =========================  =========================
+ff_cold, lp = 0, dcin = +0.5           stop at 6.18 us            complete, 0.133% FS
+ff_cold, lp = 0, dcin = +0.5, rshunt   stop at 18.5 us            complete, 0.133% FS
+tt, lp = 0, dcin = +0.5                complete, 0.109012% FS     complete, 0.109012% FS
+=====================================  =========================  =========================
+
+The ``rshunt=1e12`` line added a 1 TOhm resistor from every node to ground, which on its own only moved the stop.
+At tt the two solvers give the same weighted mean to six digits, and 284 of the 288 bits are the same. The other
+four are two neighbouring pairs that trade places near the end of the run (cycles 236 and 242 of the record).
+The scratch decks were not kept.
+
 Still open
 ----------
 
-The failing unknown is not known yet. An ngspice built with ``STEPDEBUG`` prints each node that fails the
+The failing unknown is not known yet, so the change of solver is a workaround that the whole sign-off must keep
+confirming at every corner. An ngspice built with ``STEPDEBUG`` prints each node that fails the
 convergence test and should show it. The committed +0.5 deck is the case to repeat, because it reaches its stop
 in about 13 minutes and stops at the same point every time. Tolerances were not eased further, because
 ``abstol=1e-9`` made the +0.5 run stop earlier, not later.
 
-The runs are also close to the bench's 30 minute limit. The committed +0.5 run took 796 s of analysis for its
-first 25.9 us, which puts the whole 57.4 us near 29 minutes on a loaded machine.
+The runs were also close to the bench's 30 minute time-out. The sparse +0.5 run took 796 s of analysis for its
+first 25.9 us, and the whole tt run on the extracted ``integ1`` took 26 minutes of wall time on a loaded machine,
+so the bench and the deck now allow 45 minutes.

@@ -31,8 +31,8 @@ The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``
 ("trouble with node vref"), and the same sample ran clean at 1e-4 (0.094% FS). It keeps 1e-4 and runs 12
 warm-up cycles instead of 24.
 
-Still open. With this deck both runs at ff_cold and lp = 0 stop again at ``ngate``, 26 and 35 us into the run, in
-the clocked part at reltol 1e-3, so the ``dc_mean`` row has no figure there and stays in the pending list. The
-note "Fast-mode stop at ff_cold" shows that the core is not disturbed there and that the stop is a convergence
-failure at a clock edge elsewhere, which ngspice reports under the name of ``ngate``. Neither ``abstol=1e-9`` nor
-``gmin=1e-10`` removes it, and ``abstol=1e-9`` only moves it to another clock edge.
+With this deck both runs at ff_cold and lp = 0 stopped again at ``ngate``, 26 and 35 us into the run, in the
+clocked part at reltol 1e-3. The note "Fast-mode stop at ff_cold" shows that the core is not disturbed there and
+that the stop is a convergence failure at a clock edge elsewhere, which ngspice reports under the name of
+``ngate``. Neither ``abstol=1e-9`` nor ``gmin=1e-10`` removes it, and ``abstol=1e-9`` only moves it to another
+clock edge. The deck now solves with KLU, which completes those runs.

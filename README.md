@@ -86,26 +86,34 @@ make modulator
 make test
 ```
 
-Both build what they need first: the netlists of the xschem cells (`make netlist`) and a Python venv with the
-packages in `requirements.txt`. `make bench BENCH=settle1 CORNER=ss_hot` runs one bench at one corner, and
-`make blocks` runs the switch, comparator and clock-generator benches at every corner.
+Both build what they need first: the netlists of the xschem cells (`make netlist`), the drawn `integ1` and its
+extraction (`make layout`), and a Python venv with the packages in `requirements.txt`. `make modulator` prints
+its table whenever its four runs completed and fails only when a run did not, because its `model_agreement` row
+waits for the model. `make bench BENCH=settle1 CORNER=ss_hot` runs one bench at one corner, `make blocks` runs the
+switch, comparator and clock-generator benches at every corner, `make crossings` runs every block's shortest
+bench at the crossings beyond the signed corners (about 20 minutes), and `make layout-png` redraws
+`doc/integ1_layout.png` from the built layout.
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice, xschem and the
-IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/sdadc.toml` judges every locked limit at every corner, and
-only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice, xschem, Magic,
+netgen and KLayout, and the IHP SG13G2 kit under `PDK_ROOT`. `make test` runs `signoff run` on both
+configurations in `signoff/`: `sdadc.toml` judges every locked limit of the modulator at every corner, and
+`integ1.toml` gives the drawn first integrator DRC, LVS and its settling row on the extracted netlist. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which lists each row not met yet and each part not built yet, with its reason.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: `ota`, `cmfb`, `bias`, `tgate`, `comparator`, `clkgen` |
+| `cells/` | xschem leaf cells: `ota` (OTA1), `ota2` (OTA2 at half current), `cmfb`, `bias`, `tgate`, `comparator`, `clkgen` |
 | `spice/` | hand-written levels above them: `integ1`, `integ2`, `sdm` |
+| `layout/` | the Magic script that draws `integ1`, and its capacitance-only extraction for simulation |
 | `benches/` | ngspice decks and the modulator's command bench |
 | `python/sdadc/` | the measurement code (waveform reader, bitstream mean, power, settling, offset) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (`sdadc`, `integ1`), their locked limits and the pending list |
+| `crossings/` | the configuration of the crossings beyond the signed corners, run outside CI |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the crossings table, the layout picture and the notes on design failures |
 
 ## Benchmark
 
