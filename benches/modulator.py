@@ -30,6 +30,8 @@ DECK = "modulator.sp"
 LOG = "modulator.log"
 DATA = "modulator.txt"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+STOP = re.compile(r"timestep too small", re.IGNORECASE)
+CLOCKED_RELTOL = [1e-3, 5e-4]
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted",
                      re.IGNORECASE)
 
@@ -38,11 +40,15 @@ class BenchFailure(Exception):
     pass
 
 
+class StepStop(BenchFailure):
+    pass
+
+
 def spice(value):
     return f"{value:.10g}"
 
 
-def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop):
+def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop, reltol):
     high = period / 2 - 1e-9
     step = period / 100
     return f"""\
@@ -81,11 +87,12 @@ rlp lp_source lp 1k
 .control
 * Power-up runs at the header's reltol=1e-4, because the bias start-up stopped at 1e-3. Once
 * clocked, reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged
-* (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI.
+* (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI. A run that stops on a time
+* step too small is repeated once at 5e-4.
 stop when time > {spice(ACCURATE_UNTIL)}
 run
 delete all
-option reltol=1e-3
+option reltol={reltol:g}
 resume
 set wr_singlescale
 set wr_vecnames
@@ -119,6 +126,8 @@ def simulate(folder):
     if result.returncode != 0:
         raise BenchFailure(f"ngspice exited with {result.returncode}, see {folder / LOG}")
     for line in text.splitlines():
+        if STOP.search(line):
+            raise StepStop(f"ngspice: {line.strip()}")
         if FAILURE.search(line):
             raise BenchFailure(f"ngspice: {line.strip()}")
     return text
@@ -152,12 +161,21 @@ def run():
     stop = POWER_UP + cycles * period
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
-                                         period, stop))
-    for stale in (DATA, LOG):
-        (folder / stale).unlink(missing_ok=True)
-
-    log = simulate(folder)
+    # a time-step stop gets one more run at the tighter tolerance, and its log is kept
+    for attempt, reltol in enumerate(CLOCKED_RELTOL):
+        (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
+                                             period, stop, reltol))
+        for stale in (DATA, LOG):
+            (folder / stale).unlink(missing_ok=True)
+        try:
+            log = simulate(folder)
+            break
+        except StepStop as halt:
+            if attempt == len(CLOCKED_RELTOL) - 1:
+                raise
+            (folder / LOG).rename(folder / f"stopped-reltol-{reltol:g}.log")
+            print(f"modulator: {halt}, repeated at reltol {CLOCKED_RELTOL[attempt + 1]:g}",
+                  file=sys.stderr)
 
     wave = read_wrdata(folder / DATA, ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"])
     time = wave["time"]
@@ -175,7 +193,7 @@ def run():
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
-          f"{cpu:.1f} s cpu", file=sys.stderr)
+          f"{cpu:.1f} s cpu at reltol {reltol:g}", file=sys.stderr)
 
 
 def main():

@@ -73,37 +73,58 @@ the stop to another clock edge between 14 and 35 us and none removed it. We ther
 cell, and ``bias`` is left as it was. A filter capacitor on the core gates is not needed against clock coupling
 either, since the core already holds within 39 uV.
 
-Fix
----
+Solver and tolerances
+---------------------
 
-With the bias cell cleared, we changed the linear solver. The step is cut by eight at each failure, and at a few
-zeptoseconds the capacitors' companion conductances (C/h) stand some twenty decades above the smallest ones in the
-matrix, so the sparse solver's pivots no longer carry the solution. ngspice's KLU solver pivots with a block
-triangular form first. The modulator deck now sets ``.options klu`` and nothing else changed. These runs used the
-deck of the modulator bench on the circuit with ``ota2`` and the extracted ``integ1``:
+With the bias cell cleared, we tried the linear solver. The step is cut by eight at each failure, and at a few
+zeptoseconds the capacitors' companion conductances (C/h) stand some twenty decades above the smallest ones in
+the matrix, so no solver can carry the solution there. The question is why Newton fails at the first, ordinary
+step. ngspice's KLU solver pivots differently from the default sparse one, so we tried it, and then KLU with
+other integration and tolerance settings. These runs used the deck of the modulator bench on the circuit with
+``ota2`` and the extracted ``integ1``, at ff_cold and lp = 0:
 
-=====================================  =========================  =========================
-Run                                    sparse solver              KLU
-=====================================  =========================  =========================
-ff_cold, lp = 0, dcin = +0.5           stop at 6.18 us            complete, 0.133% FS
-ff_cold, lp = 0, dcin = +0.5, rshunt   stop at 18.5 us            complete, 0.133% FS
-tt, lp = 0, dcin = +0.5                complete, 0.109012% FS     complete, 0.109012% FS
-=====================================  =========================  =========================
+====================================================  =========================  =========================
+Deck                                                  dcin = +0.5                dcin = -0.5
+====================================================  =========================  =========================
+sparse solver, as the first circuit had it            stop at 6.18 us            not run
+sparse, ``rshunt=1e12``                               stop at 18.5 us            not run
+KLU                                                   complete, 0.133% FS        stop at 5.20 us
+KLU, ``rshunt=1e12``                                  complete, 0.133% FS        not run
+KLU, ``maxord=1`` (backward Euler)                    not run                    ended by hand at 2.1 us
+KLU, ``trtol=1``                                      not run                    ended by hand at 14.3 us
+KLU, ``vntol=1e-5``                                   not run                    complete, 0.230% FS
+KLU, reltol 5e-4 once clocked                         not run                    complete, 0.242% FS
+====================================================  =========================  =========================
 
-The ``rshunt=1e12`` line added a 1 TOhm resistor from every node to ground, which on its own only moved the stop.
-At tt the two solvers give the same weighted mean to six digits, and 284 of the 288 bits are the same. The other
-four are two neighbouring pairs that trade places near the end of the run (cycles 236 and 242 of the record).
-The scratch decks were not kept.
+``rshunt=1e12`` puts 1 TOhm from every node to ground. The backward-Euler and ``trtol=1`` runs were ended
+because they ran three to four times slower than the others. The reltol 5e-4 run took 144,435 steps against
+about 111,600 for the others (30% more). The two complete -0.5 runs agree within 0.012% FS on the weighted mean,
+although their bit patterns differ from cycle 92 on, as two simulations of the same idle pattern at a DC input
+can.
 
-Still open
-----------
+The modulator deck now solves with KLU, because it completed the +0.5 run and left everything at tt as it was.
+The four tt runs with KLU gave 0.109, 0.097, 0.242 and 0.218% FS, and at tt, lp = 0, dcin = +0.5 the weighted
+mean is the same as with the sparse solver to six digits (284 of 288 bits equal, the other four being two
+neighbouring pairs that trade places near the end of the record). ``vntol=1e-5`` and the tighter reltol each
+completed the -0.5 run once, but neither was run at any other corner, so neither was taken into the deck. The
+scratch decks were not kept.
 
-The failing unknown is not known yet, so the change of solver is a workaround that the whole sign-off must keep
-confirming at every corner. An ngspice built with ``STEPDEBUG`` prints each node that fails the
-convergence test and should show it. The committed +0.5 deck is the case to repeat, because it reaches its stop
-in about 13 minutes and stops at the same point every time. Tolerances were not eased further, because
-``abstol=1e-9`` made the +0.5 run stop earlier, not later.
+Repeat at a tighter tolerance
+-----------------------------
+
+The whole sign-off then showed that the stop is not confined to ff_cold. Its tt run at lp = 1 and dcin = +0.5
+stopped 103 us in, although the same case had completed in a ``signoff sim`` run of the same commit. The two
+extractions of the same layout listed the wiring capacitors under other internal node names, so ngspice ordered
+its matrix differently. A stop therefore comes down to the order of the netlist and the exact time points, which
+matches every earlier change moving it rather than removing it.
+
+The failing unknown is still not known. An ngspice built with ``STEPDEBUG`` prints each node that fails the
+convergence test and should show it, and the KLU deck at ff_cold, lp = 0, dcin = -0.5 stops 5.2 us in. Until it
+is found, the bench repeats a run that stops on a time step too small once, from the start, with the clocked part
+at reltol 5e-4. That is a tighter tolerance, and it completed the one case it was tried on. The stopped run's log
+is kept beside the new one, and the bench says on its error output that it repeated the run. A run that stops
+twice still fails.
 
 The runs were also close to the bench's 30 minute time-out. The sparse +0.5 run took 796 s of analysis for its
 first 25.9 us, and the whole tt run on the extracted ``integ1`` took 26 minutes of wall time on a loaded machine,
-so the bench and the deck now allow 45 minutes.
+so each ngspice run may now take 45 minutes and the bench, with its one repeat, 90.
