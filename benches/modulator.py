@@ -31,7 +31,7 @@ LOG = "modulator.log"
 DATA = "modulator.txt"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
-CLOCKED_RELTOL = [1e-3, 5e-4]
+CLOCKED_RELTOL = [1e-3, 5e-4, 2.5e-4]
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted",
                      re.IGNORECASE)
 
@@ -88,7 +88,7 @@ rlp lp_source lp 1k
 * Power-up runs at the header's reltol=1e-4, because the bias start-up stopped at 1e-3. Once
 * clocked, reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged
 * (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI. A run that stops on a time
-* step too small is repeated once at 5e-4.
+* step too small is repeated at 5e-4, then at 2.5e-4.
 stop when time > {spice(ACCURATE_UNTIL)}
 run
 delete all
@@ -161,7 +161,7 @@ def run():
     stop = POWER_UP + cycles * period
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    # a time-step stop gets one more run at the tighter tolerance, and its log is kept
+    # a time-step stop is run again at a tighter tolerance, and its log is kept
     for attempt, reltol in enumerate(CLOCKED_RELTOL):
         (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
                                              period, stop, reltol))

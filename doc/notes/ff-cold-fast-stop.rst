@@ -120,11 +120,11 @@ matches every earlier change moving it rather than removing it.
 
 The failing unknown is still not known. An ngspice built with ``STEPDEBUG`` prints each node that fails the
 convergence test and should show it, and the KLU deck at ff_cold, lp = 0, dcin = -0.5 stops 5.2 us in. Until it
-is found, the bench repeats a run that stops on a time step too small once, from the start, with the clocked part
-at reltol 5e-4. That is a tighter tolerance, and it completed the one case it was tried on. The stopped run's log
-is kept beside the new one, and the bench says on its error output that it repeated the run. A run that stops
-twice still fails.
+is found, the bench repeats a run that stops on a time step too small from the start, with the clocked part at
+reltol 5e-4 and, if that stops too, at 2.5e-4. Each is a tighter tolerance, and 5e-4 completed the one case it
+was tried on. Each stopped run's log is kept beside the next, and the bench says on its error output that it
+repeated the run. A run that stops three times still fails.
 
 The runs were also close to the bench's 30 minute time-out. The sparse +0.5 run took 796 s of analysis for its
 first 25.9 us, and the whole tt run on the extracted ``integ1`` took 26 minutes of wall time on a loaded machine,
-so each ngspice run may now take 45 minutes and the bench, with its one repeat, 90.
+so each ngspice run may now take 45 minutes and the bench, with its repeats, 110.
