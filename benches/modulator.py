@@ -31,7 +31,8 @@ LOG = "modulator.log"
 DATA = "modulator.txt"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
-CLOCKED_RELTOL = [1e-3, 5e-4, 2.5e-4]
+# reltol during power-up and once clocked, for the first run and each repeat
+RELTOL = [(1e-4, 1e-3), (5e-5, 5e-4), (2.5e-5, 2.5e-4)]
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted",
                      re.IGNORECASE)
 
@@ -49,6 +50,7 @@ def spice(value):
 
 
 def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop, reltol):
+    power_up, clocked = reltol
     high = period / 2 - 1e-9
     step = period / 100
     return f"""\
@@ -85,14 +87,15 @@ rlp lp_source lp 1k
 .tran {spice(step)} {spice(stop)} 0 {spice(step)} uic
 
 .control
-* Power-up runs at the header's reltol=1e-4, because the bias start-up stopped at 1e-3. Once
-* clocked, reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged
-* (x1 within 0.2 mV after 40 cycles), so the 16 runs fit in CI. A run that stops on a time
-* step too small is repeated at 5e-4, then at 2.5e-4.
+* Power-up runs at reltol=1e-4, because the bias start-up stopped at 1e-3. Once clocked,
+* reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged (x1 within
+* 0.2 mV after 40 cycles), so the 16 runs fit in CI. A run that stops on a time step too small
+* is repeated with both tolerances halved, twice at most.
+option reltol={power_up:g}
 stop when time > {spice(ACCURATE_UNTIL)}
 run
 delete all
-option reltol={reltol:g}
+option reltol={clocked:g}
 resume
 set wr_singlescale
 set wr_vecnames
@@ -123,11 +126,12 @@ def simulate(folder):
         except subprocess.TimeoutExpired:
             raise BenchFailure(f"ngspice ran past {WALL_LIMIT_S // 60} minutes") from None
     text = (folder / LOG).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchFailure(f"ngspice exited with {result.returncode}, see {folder / LOG}")
     for line in text.splitlines():
         if STOP.search(line):
             raise StepStop(f"ngspice: {line.strip()}")
+    if result.returncode != 0:
+        raise BenchFailure(f"ngspice exited with {result.returncode}, see {folder / LOG}")
+    for line in text.splitlines():
         if FAILURE.search(line):
             raise BenchFailure(f"ngspice: {line.strip()}")
     return text
@@ -162,7 +166,7 @@ def run():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
     # a time-step stop is run again at a tighter tolerance, and its log is kept
-    for attempt, reltol in enumerate(CLOCKED_RELTOL):
+    for attempt, reltol in enumerate(RELTOL):
         (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
                                              period, stop, reltol))
         for stale in (DATA, LOG):
@@ -171,10 +175,10 @@ def run():
             log = simulate(folder)
             break
         except StepStop as halt:
-            if attempt == len(CLOCKED_RELTOL) - 1:
+            if attempt == len(RELTOL) - 1:
                 raise
-            (folder / LOG).rename(folder / f"stopped-reltol-{reltol:g}.log")
-            print(f"modulator: {halt}, repeated at reltol {CLOCKED_RELTOL[attempt + 1]:g}",
+            (folder / LOG).rename(folder / f"stopped-reltol-{reltol[1]:g}.log")
+            print(f"modulator: {halt}, repeated at reltol {RELTOL[attempt + 1][1]:g}",
                   file=sys.stderr)
 
     wave = read_wrdata(folder / DATA, ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"])
@@ -193,7 +197,7 @@ def run():
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
-          f"{cpu:.1f} s cpu at reltol {reltol:g}", file=sys.stderr)
+          f"{cpu:.1f} s cpu at reltol {reltol[1]:g}", file=sys.stderr)
 
 
 def main():

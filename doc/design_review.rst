@@ -129,10 +129,11 @@ covering test belongs to a later part of the work say so, and the missing part s
        so the stop might hide a disturbance of the core by the clocked loads.
      - medium
      - Probed with the clock running. The core holds within 39 uV and is not disturbed. The stop is a
-       convergence failure inside a clock edge, which ngspice reports under the name of ``ngate``. The
-       modulator deck now solves with KLU, which completes the runs that stopped and gives the same weighted
-       mean at tt. See the notes "Fast-mode stop at ff_cold" and "Time step of the modulator bench".
-     - ``dc_mean`` at ff_cold, lp = 0, both inputs.
+       convergence failure inside a clock edge, which ngspice reports under the name of ``ngate``. It follows
+       the netlist order and the time points, and struck a tt run too. The deck solves with KLU, and a run that
+       stops is repeated with its tolerances halved, twice at most. See the notes "Fast-mode stop at ff_cold" and "Time
+       step of the modulator bench".
+     - ``dc_mean`` at every corner, both modes, both inputs.
    * - T5
      - The reference nodes are 230 kOhm dividers with 4.7 pF, so VCMI sits 25 mV over VREF/2 at ss_cold with
        steps of a few mV at each phase. The charge is common mode and the rows are unaffected.

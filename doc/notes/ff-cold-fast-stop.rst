@@ -120,10 +120,11 @@ matches every earlier change moving it rather than removing it.
 
 The failing unknown is still not known. An ngspice built with ``STEPDEBUG`` prints each node that fails the
 convergence test and should show it, and the KLU deck at ff_cold, lp = 0, dcin = -0.5 stops 5.2 us in. Until it
-is found, the bench repeats a run that stops on a time step too small from the start, with the clocked part at
-reltol 5e-4 and, if that stops too, at 2.5e-4. Each is a tighter tolerance, and 5e-4 completed the one case it
-was tried on. Each stopped run's log is kept beside the next, and the bench says on its error output that it
-repeated the run. A run that stops three times still fails.
+is found, the bench repeats a run that stops on a time step too small from the start, with both of its tolerances
+halved (5e-5 during power-up and 5e-4 once clocked) and, if that stops too, halved again. A stop can also come
+during power-up, as it did once at ss_cold, lp = 1, 0.43 us into the run, so the power-up tolerance is tightened
+with the rest. Each is a tighter tolerance, and 5e-4 completed the one case it was tried on. Each stopped run's
+log is kept beside the next, and the bench says on its error output that it repeated the run. A run that stops three times still fails.
 
 The runs were also close to the bench's 30 minute time-out. The sparse +0.5 run took 796 s of analysis for its
 first 25.9 us, and the whole tt run on the extracted ``integ1`` took 26 minutes of wall time on a loaded machine,

@@ -35,5 +35,5 @@ With this deck both runs at ff_cold and lp = 0 stopped again at ``ngate``, 26 an
 clocked part at reltol 1e-3. The note "Fast-mode stop at ff_cold" shows that the core is not disturbed there and
 that the stop is a convergence failure at a clock edge elsewhere, which ngspice reports under the name of
 ``ngate``. Neither ``abstol=1e-9`` nor ``gmin=1e-10`` removes it, and ``abstol=1e-9`` only moves it to another
-clock edge. The deck now solves with KLU, and a run that still stops is repeated with the clocked part at
-reltol 5e-4 and then 2.5e-4, as that note describes.
+clock edge. The deck now solves with KLU, and a run that still stops is repeated with both tolerances
+halved, twice at most, as that note describes.
