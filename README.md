@@ -21,41 +21,62 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-Every figure below comes from the transistor schematics (xschem leaf cells, SPICE above them) with the kit's
-`cparasitic` wire loads, simulated in ngspice. Nothing is drawn or extracted yet, and the Python model is not
-built yet, so no figure comes from an extraction or the model. The figures come from the `.ci/run` of commit
-ebc2a59 on a clean clone here on 2026-12-20, which ran `signoff run signoff/sdadc.toml` whole and ended in
-SIGNOFF OPEN. Each column is the worst value at that corner over both modes and, where they apply, both inputs,
-both supply ramps or the 16 mismatch samples.
+The figures below come from the `.ci/run` of commit 2c05b16 on a clean clone here on 2026-12-21, which ran
+`signoff run` on both configurations. `signoff/integ1.toml` ended in SIGNOFF PASS. The run of
+`signoff/sdadc.toml` was still going when this README was written (about 60 minutes in), so its verdict is not
+recorded here. Its AC, settling and tt modulator runs had finished, and so had three of the four ss_cold modulator
+runs. The other modulator runs and the offset and start-up runs had not, and their cells are left empty. Each corner
+column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps or
+the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1` from its
+capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from the leaf
+schematics in the AC benches, whose OTA1 networks carry the wiring capacitance that the extraction gives (135 fF
+at each summing node, 145 fF at each output). No figure comes from the model yet.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit |
-|---|---|---|---|---|---|---|
-| OTA1 DC gain (`ota1_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB |
-| OTA2 DC gain (`ota2_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB |
-| OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.5 | 83.3 | 86.5 | 79.3 | deg |
-| OTA2 phase margin, lower of p1 and p2 (`ota2_pm`) | ≥ 60 | 69.5 | 69.5 | 70.2 | 68.4 | deg |
-| CMFB1 phase margin in hold (`cmfb1_pm`) | ≥ 45 | 86.8 | 86.8 | 89.0 | 85.5 | deg |
-| CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 71.0 | 70.9 | 70.7 | 71.6 | deg |
-| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 35.9 | 44.6 | 47.0 | 27.9 | ns |
-| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 102 | 136 | 121 | 84 | ns |
-| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.024 | 0.024 | 0.048 | 0.024 at lp = 1, none at lp = 0 | % FS |
-| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.28 | | | | % FS |
-| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.30 | | | | % FS |
-| Power, fast (`power_fast`) | ≤ 2.4 | 1.67 | | | | mW |
-| Power, low power (`power_lp`) | ≤ 0.7 | 0.443 | | | | mW |
-| Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| OTA1 DC gain (`ota1_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
+| OTA2 DC gain (`ota2_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
+| OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.5 | 82.9 | 84.1 | 80.4 | deg | schematic |
+| OTA2 phase margin, lower of p1 and p2 (`ota2_pm`) | ≥ 60 | 72.9 | 73.3 | 73.8 | 71.6 | deg | schematic |
+| CMFB1 phase margin in hold (`cmfb1_pm`) | ≥ 45 | 86.3 | 86.3 | 86.9 | 85.9 | deg | schematic |
+| CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 69.2 | 69.5 | 69.5 | 69.0 | deg | schematic |
+| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 41.1 | 50.0 | 52.7 | 32.2 | ns | extracted |
+| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 115 | 147 | 136 | 94.6 | ns | extracted |
+| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.24 | 0.23 (3 of 4 runs) | | | % FS | extracted |
+| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | | | | | % FS | extracted |
+| Power, fast (`power_fast`) | ≤ 2.4 | 1.33 | | | | mW | extracted |
+| Power, low power (`power_lp`) | ≤ 0.7 | 0.357 | | | | mW | extracted |
+| Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | | | | | us | schematic |
 
-At ff_cold in fast mode both modulator runs stop in ngspice with a time step too small at the bias core's gate
-node, so `dc_mean` has no figure there and stands in `signoff/pending`. The same runs in low-power mode pass.
 The SNDR rows, the model's agreement with the transistors and the decimator rows wait for the model and the
-sinc3 decimator, and are also pending.
+sinc3 decimator, and stand in `signoff/pending`. Three of the modulator runs in this CI run stopped once on a time
+step too small and were repeated with tighter tolerances (tt, lp = 0, dcin = +0.5, which then gave 0.109% FS,
+the same weighted mean as the scratch runs without a stop; ss_cold, lp = 0, dcin = -0.5; ff_cold, lp = 1, dcin =
++0.5), as the note "Fast-mode stop at ff_cold" describes. The untrimmed offset of the extracted `integ1` was not
+simulated in this session, and the last offset figure, 0.28% FS, belongs to the schematic of commit ebc2a59.
 
-The input pair of OTA1 has gm = 416 uS and Cgs = 221 fF per device at ss_hot in fast mode (166 uS and 157 fF in
-low-power mode), against the settling floor of 250 uS at the full tail. Every AC bench held its output common
-mode within 1 mV of VCMO and its OTA input common mode within 1.3 mV of VCMI.
+The input pair of OTA1 has gm = 416 uS per device at ss_hot in fast mode (166 uS in low-power mode), against the
+settling floor of 250 uS at the full tail. OTA2 has exactly half of that. Every AC bench held its output common
+mode within 0.51 mV of VCMO and its OTA input common mode within 3.4 mV of VCMI. CMFB2's `cmc` stayed at least
+52 mV from the end of its range (low-power mode at ss_cold).
 
-The block benches that no locked row uses ran by hand (`signoff sim signoff/sdadc.toml BENCH --corner C`, the
-same runs as `make blocks`) on the same cells:
+### The drawn first integrator
+
+`layout/integ1.tcl` draws `integ1` (OTA1, CMFB1, the ten switches and the unit array of Cs1 and Ci1 in a ring of
+dummies) with the kit's Magic device generators, and `make layout` writes its GDS and its extraction. The cell is
+174.0 um by 257.6 um (44,822 um2). The input pair is interdigitated, the folding sinks are common-centroid, and
+both capacitors share the centre of the unit array. In the same CI run `signoff/integ1.toml` found zero DRC
+errors in the kit's KLayout deck and an LVS match, caught the planted layout fault (one Ci1 unit wired to the
+wrong summing line) in LVS, and gave `settle_fast` on the extracted netlist as 41.1, 50.0, 52.7 and 32.2 ns at tt,
+ss_cold, ss_hot and ff_cold. The picture is made by `make layout-png` from the built GDS.
+
+![integ1 layout](doc/integ1_layout.png)
+
+The crossings beyond the signed corners (slow and cold at high supply, fast and hot at low supply, and passives
+against transistors) are tabled in `doc/crossings.rst`. Every row was met there.
+
+The block benches that no locked row uses ran by hand on commit ebc2a59 (`signoff sim signoff/sdadc.toml BENCH
+--corner C`, the same runs as `make blocks`). Their cells have not changed since.
 
 | Figure | Budget | tt | ss_cold | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|
@@ -117,10 +138,15 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 
 ## Benchmark
 
-One modulator run (289 clock cycles, 1 us of power-up first) at tt in fast mode took 383 accepted time steps
-a cycle and 943 s of CPU time, in the same `.ci/run` (eight runs shared the 8 cores). Low-power runs take about
-as many steps, because the time step is capped at a hundredth of the clock period (389 a cycle, 980 s).
-Across all corners a run took 940 to 1240 s.
+One modulator run (289 clock cycles, 1 us of power-up first) on the extracted `integ1` at tt in fast mode took
+375 accepted time steps a cycle and 1494 s of CPU time in the CI run above, where eight runs shared the 8
+cores. On the schematic the same run took 383 steps a cycle and 943 s in the CI run of commit ebc2a59. The
+extraction adds 487 wiring capacitors to `integ1` and no devices, because its fingers are folded (note "Fingers
+in the extracted integ1"). A run that stops on a time step too small is repeated from the start with tighter
+tolerances, so such a run costs two to three times as much (note "Fast-mode stop at ff_cold").
 
-The whole `.ci/run` on a clean clone took 48 minutes of wall time and 370 minutes of CPU time on this 8-core
-machine, over the 30-minute aim and within the 120-minute limit. The 16 modulator runs are most of it.
+The whole `.ci/run` on a clean clone of commit 2c05b16 had run for about 60 minutes when this README was
+written, with half of the modulator runs and the offset and start-up runs still to finish. It will take about
+90 to 100 minutes on this 8-core machine, over the 60-minute and 30-minute aims and within the 120-minute limit.
+The 16 modulator runs and their repeats are most of it. The CI run of commit ebc2a59, on the schematic, took 48
+minutes.
