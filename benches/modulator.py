@@ -33,7 +33,7 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
 # reltol during power-up and once clocked, for the first run and each repeat
 RELTOL = [(1e-4, 1e-3), (5e-5, 5e-4), (2.5e-5, 2.5e-4)]
-FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted",
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted",
                      re.IGNORECASE)
 
 
