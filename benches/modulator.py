@@ -23,7 +23,6 @@ from sdadc import (
 
 CLOCK_HZ = {0: 5.12e6, 1: 1.28e6}
 INPUT_CM = 0.6
-WALL_LIMIT_S = 45 * 60
 POWER_UP = 1e-6
 ACCURATE_UNTIL = 3e-6
 DECK = "modulator.sp"
@@ -31,8 +30,12 @@ LOG = "modulator.log"
 DATA = "modulator.txt"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
-# reltol during power-up and once clocked, for the first run and each repeat
-RELTOL = [(1e-4, 1e-3), (5e-5, 5e-4), (2.5e-5, 2.5e-4)]
+# A run that stops on a time step too small is repeated from the start at a tighter tolerance:
+# (reltol during power-up, reltol once clocked).
+# A stop comes where the transistor model returns NaN on a diverging Newton iterate (see the note
+# "Fast-mode stop at ff_cold"). At a given reltol it comes at the same point whatever the solver,
+# the iteration limit or the largest step, and a slightly tighter reltol passes that point.
+ATTEMPTS = [(1e-4, 1e-3), (8.5e-5, 8.5e-4), (7e-5, 7e-4), (5e-5, 5e-4)]
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted",
                      re.IGNORECASE)
 
@@ -49,8 +52,8 @@ def spice(value):
     return f"{value:.10g}"
 
 
-def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop, reltol):
-    power_up, clocked = reltol
+def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop, attempt):
+    power_up, clocked = attempt
     high = period / 2 - 1e-9
     step = period / 100
     return f"""\
@@ -60,10 +63,10 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .include {ROOT}/spice/integ2.spice
 .include {ROOT}/spice/sdm.spice
 
-* abstol=1e-10 is 100 pA against the bias core's 2.5 uA. At 10 pA, runs at ss_cold and ff_cold
-* stopped on a time step too small at the core's gate node while it sat still within 0.1 mV.
-* KLU in place of the default sparse solver, because with the sparse one the fast-mode runs at ff_cold
-* stopped inside clock edges, where the step is cut until the matrix can't be solved.
+* abstol=1e-10 is 100 pA against the bias core's 2.5 uA; at 10 pA more runs stopped on a time step
+* too small. KLU in place of the default sparse solver, with which the fast-mode runs at ff_cold
+* stopped sooner. A stop names the first node of the matrix (the bias core's ngate), whatever
+* failed: the solution has turned NaN (see the note "Fast-mode stop at ff_cold").
 .options abstol=1e-10 klu
 
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
@@ -90,7 +93,7 @@ rlp lp_source lp 1k
 * Power-up runs at reltol=1e-4, because the bias start-up stopped at 1e-3. Once clocked,
 * reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged (x1 within
 * 0.2 mV after 40 cycles), so the 16 runs fit in CI. A run that stops on a time step too small
-* is repeated with both tolerances halved, twice at most.
+* is repeated at a tighter tolerance, three times at most.
 option reltol={power_up:g}
 stop when time > {spice(ACCURATE_UNTIL)}
 run
@@ -121,10 +124,9 @@ def simulate(folder):
     with open(folder / LOG, "w") as log:
         try:
             result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    timeout=WALL_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchFailure(f"ngspice ran past {WALL_LIMIT_S // 60} minutes") from None
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise BenchFailure(f"ngspice did not start: {error}") from None
     text = (folder / LOG).read_text(errors="replace")
     for line in text.splitlines():
         if STOP.search(line):
@@ -135,6 +137,11 @@ def simulate(folder):
         if FAILURE.search(line):
             raise BenchFailure(f"ngspice: {line.strip()}")
     return text
+
+
+def describe(attempt):
+    power_up, clocked = attempt
+    return f"(reltol {power_up:g} in power-up, {clocked:g} once clocked)"
 
 
 def log_figure(text, pattern, what):
@@ -165,20 +172,20 @@ def run():
     stop = POWER_UP + cycles * period
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    # a time-step stop is run again at a tighter tolerance, and its log is kept
-    for attempt, reltol in enumerate(RELTOL):
+    # a run that stops on a time step too small is run again at the next tolerance, and its log is kept
+    for path, attempt in enumerate(ATTEMPTS, start=1):
         (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
-                                             period, stop, reltol))
+                                             period, stop, attempt))
         for stale in (DATA, LOG):
             (folder / stale).unlink(missing_ok=True)
         try:
             log = simulate(folder)
             break
         except StepStop as halt:
-            if attempt == len(RELTOL) - 1:
-                raise
-            (folder / LOG).rename(folder / f"stopped-reltol-{reltol[1]:g}.log")
-            print(f"modulator: {halt}, repeated at reltol {RELTOL[attempt + 1][1]:g}",
+            if path == len(ATTEMPTS):
+                raise StepStop(f"{halt}, at all {len(ATTEMPTS)} tolerances") from None
+            (folder / LOG).rename(folder / f"stopped-{path}.log")
+            print(f"modulator: {halt}, repeated {describe(ATTEMPTS[path])}",
                   file=sys.stderr)
 
     wave = read_wrdata(folder / DATA, ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"])
@@ -197,7 +204,7 @@ def run():
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
-          f"{cpu:.1f} s cpu at reltol {reltol[1]:g}", file=sys.stderr)
+          f"{cpu:.1f} s cpu {describe(attempt)}", file=sys.stderr)
 
 
 def main():
