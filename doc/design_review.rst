@@ -128,11 +128,11 @@ covering test belongs to a later part of the work say so, and the missing part s
      - Both fast-mode modulator runs at ff_cold stopped with a time step too small at the bias core's gate node,
        so the stop might hide a disturbance of the core by the clocked loads.
      - medium
-     - Probed with the clock running. The core holds within 39 uV and is not disturbed. The stop is a
-       convergence failure inside a clock edge, which ngspice reports under the name of ``ngate``. It follows
-       the netlist order and the time points, and struck a tt run too. The deck solves with KLU, and a run that
-       stops is repeated with its tolerances halved, twice at most. See the notes "Fast-mode stop at ff_cold" and "Time
-       step of the modulator bench".
+     - Probed with the clock running. The core holds within 39 uV and is not disturbed. The stop is a Newton
+       try that diverges; the PSP model returns NaN on the diverged iterate (trapped under gdb), and ngspice
+       starts every shorter try from it. ``ngate`` is named only as the first node of the matrix. The stop
+       belongs to the path of a given reltol and struck tt runs too. The bench repeats a run that stops at reltol
+       8.5e-4, 7e-4 and 5e-4. See the notes "Fast-mode stop at ff_cold" and "Time step of the modulator bench".
      - ``dc_mean`` at every corner, both modes, both inputs.
    * - T5
      - The reference nodes are 230 kOhm dividers with 4.7 pF, so VCMI sits 25 mV over VREF/2 at ss_cold with

@@ -43,11 +43,10 @@ accepted point of each, the input inverter of ``clkgen`` is switching with ``clk
 stacked nodes of the DAC gates and the comparator latch sit between -0.26 and 3.9 V there, as they do at every
 edge of the run.
 
-Cause
------
+Is it the bias cell?
+--------------------
 
-The stop is a convergence failure at a clock edge in the clocked circuit, and ``ngate`` is not where it happens.
-These runs, all at ff_cold and lp = 0 with the deck of the modulator bench, show it:
+The stop is a convergence failure in the clocked circuit, and ``ngate`` is not where it happens. These runs, all at ff_cold and lp = 0 with the deck of the modulator bench, show it:
 
 ============================================  ============================  ==========================
 Variant                                       dcin = +0.5                   dcin = -0.5
@@ -65,8 +64,8 @@ committed one (71188 accepted and 23620 rejected points, the same 173 bits), so 
 more than ten Newton iterations, and the failing one does not converge in a hundred. With the MIM on ``ngate``
 the message still named ``ngate``. The kit's ``cap_cmim`` puts 55 mOhm in series with its plate, so at the last
 step sizes that node is tied through 18 S to a plate held by some 6e7 S, and currents of a few microamperes
-cannot move it by the 0.67 mV that reltol 1e-3 allows. The name in the message is the node that last failed
-ngspice's voltage check, not the unknown that fails at the end.
+cannot move it by the 0.67 mV that reltol 1e-3 allows. The name in the message is not the unknown that fails;
+the section "Where the solution turns NaN" below shows why ngspice names ``ngate``.
 
 Every other change, whether in the bias cell, in the tolerances or only in the order of the netlist lines, moved
 the stop to another clock edge between 14 and 35 us and none removed it. We therefore see no fault in the bias
@@ -109,23 +108,66 @@ neighbouring pairs that trade places near the end of the record). ``vntol=1e-5``
 completed the -0.5 run once, but neither was run at any other corner, so neither was taken into the deck. The
 scratch decks were not kept.
 
+The first whole sign-off with KLU then showed that the stop is not confined to ff_cold. Its tt run at lp = 1
+and dcin = +0.5 stopped 103 us in, although the same case had completed in a ``signoff sim`` run of the same
+commit. The two extractions of the same layout listed the wiring capacitors under other internal node names, so
+ngspice ordered its matrix differently.
+
+Where the solution turns NaN
+----------------------------
+
+The next question was what fails at the first step and then at every shorter one. Run with ``set ngdebug``, the
+stopped case of the clean-clone sign-off at ff_cold, lp = 1, dcin = +0.5 (stop at 4.546 us, 72 s of CPU) prints
+"non-convergence, node xsdm.xbias.ngate is nan" at each of its last tries: the whole solution has turned NaN.
+``ngate`` is named because it is the first node of the matrix (the first line of ``bias`` is the first line
+of ``sdm``), which is why every stop, in every cell and at every corner, named it.
+
+To find where the NaN comes from, the same ngspice ran the same deck under gdb with the floating-point invalid
+operation trapped, through a small preloaded library, in a scratch folder. The first trap came at the first try of
+the step after the last accepted point (4.5516 us), inside the PSP model (``psp103.osdi``), in a natural
+logarithm of a negative number (-5.19), for the tail source of OTA1 (``X0`` of the extracted ``integ1``). Let
+run on, the same logarithm took -42.7, -1.64 and -1.00 for three PMOS of ``bias`` (``M27``, ``M13``, ``M14``),
+all in the same try. The solution vector that the model was handed there held entries up to 9.2e4 in
+magnitude, while the last accepted point had every node between -0.6 mV and 3.60 V: the Newton iterate had
+diverged.
+
+The same deck with ``itl4`` at 3, 4, 5 and 6 stopped at the same time (4.5456 us), the sparse solver at
+4.5463 us, and a largest step of 1/128 of the period in place of 1/100 at 4.5455 us. Three iterations are
+thus enough to leave an iterate from which no shorter step recovers, and the stop belongs to the path that
+reltol 1e-3 takes through the run, not to the solver, the iteration limit or the largest step. With reltol 8.5e-4
+or 7e-4 once clocked the same case ran past 8 us, and with 5e-4 past 22 us (the run went on, see below).
+
+Why a NaN is never left behind. ngspice's OSDI interface hands the model the previous Newton iterate as its
+operating point, and a failed try is not undone (read in the ngspice source of the interface and of its
+transient loop). ngspice's own transistor models start each try of a step from voltages that they predict from
+the accepted points, but an OSDI model is evaluated at whatever the failed try left in the solution vector.
+Once that vector holds NaN, every shorter step starts from NaN, and the step is cut until it is too small. The
+kit's PSP code has no voltage limiting (no ``$limit``), so nothing holds back an iterate that overshoots before
+it reaches a logarithm.
+
+Cause, then: at some accepted points of a reltol-1e-3 path, a Newton try diverges, the PSP model returns NaN on
+the diverged iterate, and ngspice restarts every later try from it. Nothing in the circuit is wrong there: the
+bias core and the OTA nodes are within their normal swings at the last accepted point.
+
 Repeat at a tighter tolerance
 -----------------------------
 
-The whole sign-off then showed that the stop is not confined to ff_cold. Its tt run at lp = 1 and dcin = +0.5
-stopped 103 us in, although the same case had completed in a ``signoff sim`` run of the same commit. The two
-extractions of the same layout listed the wiring capacitors under other internal node names, so ngspice ordered
-its matrix differently. A stop therefore comes down to the order of the netlist and the exact time points, which
-matches every earlier change moving it rather than removing it.
+The whole sign-off showed that these stops are not confined to ff_cold. In the clean-clone run of commit
+2c05b16, three of the sixteen runs stopped once at reltol 1e-3 (tt, lp = 0, dcin = +0.5; ss_cold, lp = 0,
+dcin = -0.5; ff_cold, lp = 1, dcin = +0.5), and in that of commit 4901db6 a run at ss_cold, lp = 1 stopped in
+power-up, 0.43 us in. Two extractions of the same layout list the wiring capacitors under other internal node
+names, which reorders the matrix and moves the points. The CI run of commit d8e1929 then failed after 106
+minutes, because its sign-off measured no ``dc_mean_tt``: at least one tt run ended without figures. Its logs
+were not kept. That commit repeated a stopped run at halved tolerances (5e-4, then 2.5e-4), and the 5e-4 repeat
+of the tt run above took 2423 s of CPU against 1494 s for a first run, so a run that stopped twice could reach
+the 45-minute limit that the bench then set on each ngspice run.
 
-The failing unknown is still not known. An ngspice built with ``STEPDEBUG`` prints each node that fails the
-convergence test and should show it, and the KLU deck at ff_cold, lp = 0, dcin = -0.5 stops 5.2 us in. Until it
-is found, the bench repeats a run that stops on a time step too small from the start, with both of its tolerances
-halved (5e-5 during power-up and 5e-4 once clocked) and, if that stops too, halved again. A stop can also come
-during power-up, as it did once at ss_cold, lp = 1, 0.43 us into the run, so the power-up tolerance is tightened
-with the rest. Each is a tighter tolerance, and 5e-4 completed the one case it was tried on. Each stopped run's
-log is kept beside the next, and the bench says on its error output that it repeated the run. A run that stops three times still fails.
+The bench now repeats a run that stops from the start at reltol 8.5e-4, then 7e-4, then 5e-4 once clocked, with
+the power-up tolerance a tenth of each. The first two are only a little tighter than 1e-3, so they cost less than
+the 5e-4 run, and each takes a path of its own past the point where the one before stopped. Each stopped log is kept beside the next as
+``stopped-N.log``, and the bench says on its error output which tolerance completed the run. A run that stops at
+all four tolerances fails. The bench has no wall-clock limit of its own; the sign-off's limit for the bench
+stands.
 
-The runs were also close to the bench's 30 minute time-out. The sparse +0.5 run took 796 s of analysis for its
-first 25.9 us, and the whole tt run on the extracted ``integ1`` took 26 minutes of wall time on a loaded machine,
-so each ngspice run may now take 45 minutes and the bench, with its repeats, 110.
+A first run on the extracted ``integ1`` takes about 25 minutes of wall time when eight runs share the 8 cores,
+and the sign-off gives the bench 110 minutes a run, repeats included.

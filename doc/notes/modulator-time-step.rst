@@ -31,9 +31,9 @@ The ``settle1`` bench keeps reltol 1e-4, because its band is 0.3 mV wide. The ``
 ("trouble with node vref"), and the same sample ran clean at 1e-4 (0.094% FS). It keeps 1e-4 and runs 12
 warm-up cycles instead of 24.
 
-With this deck both runs at ff_cold and lp = 0 stopped again at ``ngate``, 26 and 35 us into the run, in the
-clocked part at reltol 1e-3. The note "Fast-mode stop at ff_cold" shows that the core is not disturbed there and
-that the stop is a convergence failure at a clock edge elsewhere, which ngspice reports under the name of
-``ngate``. Neither ``abstol=1e-9`` nor ``gmin=1e-10`` removes it, and ``abstol=1e-9`` only moves it to another
-clock edge. The deck now solves with KLU, and a run that still stops is repeated with both tolerances
-halved, twice at most, as that note describes.
+With this deck both runs at ff_cold and lp = 0 stopped again, 26 and 35 us into the run, in the clocked part
+at reltol 1e-3, with ngspice naming ``ngate``. The note "Fast-mode stop at ff_cold" shows that the core is not
+disturbed and finds the cause: on some points of a reltol-1e-3 path a Newton try diverges, the PSP model returns
+NaN on the diverged iterate, and ngspice restarts every later try of that step from it; ``ngate`` is only the
+first node of the matrix. The deck solves with KLU, and a run that stops is repeated from the start at reltol
+8.5e-4, 7e-4 and then 5e-4 once clocked, as that note describes.
