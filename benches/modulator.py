@@ -45,7 +45,10 @@ class BenchFailure(Exception):
 
 
 class StepStop(BenchFailure):
-    pass
+    def __init__(self, line):
+        super().__init__(f"ngspice: {line}")
+        found = re.search(r"time\s*=\s*([-+0-9.eE]+)", line)
+        self.time = float(found.group(1)) if found else None
 
 
 def spice(value):
@@ -130,7 +133,7 @@ def simulate(folder):
     text = (folder / LOG).read_text(errors="replace")
     for line in text.splitlines():
         if STOP.search(line):
-            raise StepStop(f"ngspice: {line.strip()}")
+            raise StepStop(line.strip())
     if result.returncode != 0:
         raise BenchFailure(f"ngspice exited with {result.returncode}, see {folder / LOG}")
     for line in text.splitlines():
@@ -183,10 +186,14 @@ def run():
             break
         except StepStop as halt:
             if path == len(ATTEMPTS):
-                raise StepStop(f"{halt}, at all {len(ATTEMPTS)} tolerances") from None
-            (folder / LOG).rename(folder / f"stopped-{path}.log")
-            print(f"modulator: {halt}, repeated {describe(ATTEMPTS[path])}",
-                  file=sys.stderr)
+                raise BenchFailure(f"{halt}, at all {len(ATTEMPTS)} tolerances") from None
+            # The repeat is reported in the bench's own words: the superseded attempt's ngspice
+            # message stays in its log, and the figures come from the complete run that follows.
+            kept = f"stopped-{path}.log"
+            (folder / LOG).rename(folder / kept)
+            when = f"{halt.time * 1e6:.2f} us into the run" if halt.time is not None else "early in the run"
+            print(f"modulator: ngspice halted {when} {describe(attempt)}, its log kept as "
+                  f"{kept}; run again {describe(ATTEMPTS[path])}", file=sys.stderr)
 
     wave = read_wrdata(folder / DATA, ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"])
     time = wave["time"]
