@@ -157,10 +157,13 @@ The whole sign-off showed that these stops are not confined to ff_cold. In the c
 dcin = -0.5; ff_cold, lp = 1, dcin = +0.5), and in that of commit 4901db6 a run at ss_cold, lp = 1 stopped in
 power-up, 0.43 us in. Two extractions of the same layout list the wiring capacitors under other internal node
 names, which reorders the matrix and moves the points. The CI run of commit d8e1929 then failed after 106
-minutes, because its sign-off measured no ``dc_mean_tt``: at least one tt run ended without figures. Its logs
-were not kept. That commit repeated a stopped run at halved tolerances (5e-4, then 2.5e-4), and the 5e-4 repeat
-of the tt run above took 2423 s of CPU against 1494 s for a first run, so a run that stopped twice could reach
-the 45-minute limit that the bench then set on each ngspice run.
+minutes, because its sign-off measured no ``dc_mean_tt`` and no ``power_lp``. Its logs were not kept, but the
+clean-clone run of commit 8ad4c32 shows the cause: the sign-off voids a run whose output carries an ngspice
+error, and the bench quoted the stopped attempt's message when it said that it repeated the run. All 16 runs
+of 8ad4c32 completed, five of them after repeats, and those five were voided (``dc_mean``: 5 of 16 runs gave no
+value). The bench now reports a repeat in its own words (where the attempt halted, at which tolerance, and the
+name of its kept log), and quotes ngspice only when a run stops at every tolerance. ``signoff sim`` of the
+modulator bench with a stand-in ngspice that halts twice then measured ``dc_mean`` from the third attempt.
 
 The bench now repeats a run that stops from the start at reltol 8.5e-4, then 7e-4, then 5e-4 once clocked, with
 the power-up tolerance a tenth of each. The first two are only a little tighter than 1e-3, so they cost less than

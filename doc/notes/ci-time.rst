@@ -1,0 +1,42 @@
+CI time
+=======
+
+The plan puts the whole CI at 30 to 40 minutes on 8 cores, with the 16 modulator runs in two waves of 5 to 14
+minutes. The clean-clone ``.ci/run`` of commit 8ad4c32 took 97 minutes, and the aim for this stage is 60.
+
+Cause. A first modulator run on the extracted ``integ1`` costs 1439 to 1590 s of CPU when eight runs share the
+8 cores, so each wave takes about 25 minutes. The plan assumed 6 ms a time step; a step here costs about 14 ms,
+because each takes 4.9 Newton iterations on average (a quarter of the tried steps are rejected) and each
+iteration evaluates about 244 PSP transistors in some 2.8 ms. Model evaluation is 83% of the run. A cycle takes
+375 accepted steps against the plan's "about 15 clock events": three quarters of the steps fall within 15 ns of
+the two clock edges, where the delay chains, the output buffers of ``clkgen``, the switches and the comparator
+switch one after another. On top of the two waves come the repeats of the runs that halt (five in that CI run,
+all four ff_cold runs among them, see "Fast-mode stop at ff_cold").
+
+Attempts. Each was a 40-cycle run of tt, lp = 0, dcin = +0.5, run side by side with the committed deck on the same
+loaded machine so that the load is shared:
+
+=====  =====================================================  ======  ===================
+Group  Variant                                                CPU, s  Newton iterations
+=====  =====================================================  ======  ===================
+A      committed deck, extracted ``integ1``                   318     95,604
+A      schematic ``integ1``                                   325     98,621
+B      committed deck                                         347     95,604
+B      wiring capacitors below 0.5 fF dropped (295 of 487)    327     95,945
+B      all 487 wiring capacitors dropped                      347     98,237
+B      ``itl4=4``                                             361     95,604
+C      committed deck                                         308     95,604
+C      sparse solver in place of KLU                          309     95,766
+D      committed deck                                         403     95,604
+D      reltol 2e-3 once clocked                               373     81,298
+=====  =====================================================  ======  ===================
+
+The runs of a group ran at the same time. No change in groups A to C moves the time by more than 7%, and the
+extracted netlist costs no more than the schematic, so the 943 s that the CI run of commit ebc2a59 gave for the
+schematic must have come from the load on the machine in that run. reltol 2e-3 saves 15% of the iterations (7%
+of the time in group D), but its bitstream was not checked against 1e-3, and it would not bring the CI under 60
+minutes, so it was not taken.
+
+Where that leaves it. With the plan's 16 runs of 289 cycles, two waves on 8 cores cost about 50 minutes before
+any repeat, the rest of the sign-off and the build about 10 more. Under 60 minutes needs each run about a third
+cheaper and free of repeats. The CI time stays over the aim, and is recorded with each CI run in the README.

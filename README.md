@@ -21,16 +21,19 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 2c05b16 on a clean clone here on 2026-12-21, which ran
-`signoff run` on both configurations. `signoff/integ1.toml` ended in SIGNOFF PASS. The run of
-`signoff/sdadc.toml` was still going when this README was written (about 60 minutes in), so its verdict is not
-recorded here. Its AC, settling and tt modulator runs had finished, and so had three of the four ss_cold modulator
-runs. The other modulator runs and the offset and start-up runs had not, and their cells are left empty. Each corner
-column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps or
-the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1` from its
-capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from the leaf
-schematics in the AC benches, whose OTA1 networks carry the wiring capacitance that the extraction gives (135 fF
-at each summing node, 145 fF at each output). No figure comes from the model yet.
+The figures below come from the `.ci/run` of commit 8ad4c32 on a clean clone here on 2026-12-21, with an empty
+HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations.
+`signoff/integ1.toml` ended in SIGNOFF PASS. `signoff/sdadc.toml` ended in SIGNOFF FAIL, for two reasons that
+the commits after it mend or leave open. Five of its sixteen modulator runs completed only after the bench had
+repeated them at a tighter tolerance, and the sign-off voided those five because the bench's notice of the
+repeat quoted ngspice's message about the halted attempt; the bench now words that notice itself (note
+"Fast-mode stop at ff_cold"). The other failures are the rows that wait for the model and the decimator, which
+stand in `signoff/pending`. The figures of the five voided runs are those that the bench printed. Each corner
+column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps
+or the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1`
+from its capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from
+the leaf schematics in the AC benches, whose OTA1 networks carry the wiring capacitance that the extraction
+gives (135 fF at each summing node, 145 fF at each output). No figure comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -42,18 +45,22 @@ at each summing node, 145 fF at each output). No figure comes from the model yet
 | CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 69.2 | 69.5 | 69.5 | 69.0 | deg | schematic |
 | Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 41.1 | 50.0 | 52.7 | 32.2 | ns | extracted |
 | Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 115 | 147 | 136 | 94.6 | ns | extracted |
-| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.24 | 0.23 (3 of 4 runs) | | | % FS | extracted |
-| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | | | | | % FS | extracted |
+| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.22 | 0.23 | 0.21 | 0.23 | % FS | extracted |
+| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.51 | | | | % FS | extracted |
+| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.73 | | | | % FS | extracted |
 | Power, fast (`power_fast`) | ≤ 2.4 | 1.33 | | | | mW | extracted |
 | Power, low power (`power_lp`) | ≤ 0.7 | 0.357 | | | | mW | extracted |
-| Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | | | | | us | schematic |
+| Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us | schematic |
 
-The SNDR rows, the model's agreement with the transistors and the decimator rows wait for the model and the
-sinc3 decimator, and stand in `signoff/pending`. Three of the modulator runs in this CI run stopped once on a time
-step too small and were repeated with tighter tolerances (tt, lp = 0, dcin = +0.5, which then gave 0.109% FS,
-the same weighted mean as the scratch runs without a stop; ss_cold, lp = 0, dcin = -0.5; ff_cold, lp = 1, dcin =
-+0.5), as the note "Fast-mode stop at ff_cold" describes. The untrimmed offset of the extracted `integ1` was not
-simulated in this session, and the last offset figure, 0.28% FS, belongs to the schematic of commit ebc2a59.
+The power rows are specified at tt; the other corners drew 0.90 and 0.24 mW (ss_cold), 1.21 and 0.32 mW
+(ss_hot), and 1.52 and 0.41 mW (ff_cold) in fast and low-power mode. The start-up figure is 0 at every corner and
+both ramps because the core current is already within its 5% band when vdd passes 90%. The worst offset of the
+extracted `integ1`, 0.51% FS, is 0.01 over the 0.5% FS that the plan allots to it and within its 1% limit; the
+schematic had given 0.28% FS in the CI run of commit ebc2a59. The extracted devices have other names and
+junction geometry, and whether the rise comes from the layout or from other draws of the same seed was not
+separated. The SNDR rows, the
+model's agreement with the transistors and the decimator rows wait for the model and the sinc3 decimator, and
+stand in `signoff/pending`.
 
 The input pair of OTA1 has gm = 416 uS per device at ss_hot in fast mode (166 uS in low-power mode), against the
 settling floor of 250 uS at the full tail. OTA2 has exactly half of that. Every AC bench held its output common
@@ -139,14 +146,21 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 ## Benchmark
 
 One modulator run (289 clock cycles, 1 us of power-up first) on the extracted `integ1` at tt in fast mode took
-375 accepted time steps a cycle and 1494 s of CPU time in the CI run above, where eight runs shared the 8
-cores. On the schematic the same run took 383 steps a cycle and 943 s in the CI run of commit ebc2a59. The
-extraction adds 487 wiring capacitors to `integ1` and no devices, because its fingers are folded (note "Fingers
-in the extracted integ1"). A run that stops on a time step too small is repeated from the start with tighter
-tolerances, so such a run costs two to three times as much (note "Fast-mode stop at ff_cold").
+375 accepted time steps a cycle and 1536 s of CPU time in the CI run of commit 8ad4c32, where eight runs shared
+the 8 cores; the sixteen first attempts took 1439 to 1590 s each. Model evaluation is 83% of it: the loop holds
+about 244 PSP transistors, and three quarters of the steps fall within 15 ns of the two clock edges. The CI run of
+commit ebc2a59 had given 943 s for the same run on the schematic, but side by side on this machine the two
+netlists cost the same: 40-cycle runs of that case took 318 s extracted and 325 s schematic (95,604 and 98,621
+Newton iterations), so the difference came from the load on the machine, not from the extraction. Dropping the
+extraction's wiring capacitors (all 487, or the 295 below 0.5 fF), the sparse solver in place of KLU, and
+`itl4=4` changed the time by less than 7% in the same side-by-side runs.
 
-The whole `.ci/run` on a clean clone of commit 2c05b16 had run for about 60 minutes when this README was
-written, with half of the modulator runs and the offset and start-up runs still to finish. It will take about
-90 to 100 minutes on this 8-core machine, over the 60-minute and 30-minute aims and within the 120-minute limit.
-The 16 modulator runs and their repeats are most of it. The CI run of commit ebc2a59, on the schematic, took 48
-minutes.
+A run that halts on a time step too small is repeated from the start at reltol 8.5e-4, then 7e-4, then 5e-4
+(note "Fast-mode stop at ff_cold"). In the CI run above, five runs were repeated: the tt run at lp = 0 and
+dcin = -0.5 once, and all four ff_cold runs, one of them twice. A repeat at 8.5e-4 cost 1578 to 1708 s, and the
+run at 7e-4 1903 s.
+
+That `.ci/run` took 5823 s (97 minutes) on this 8-core machine, over the 60-minute aim and within the 120-minute
+limit. Up to eight scratch ngspice runs for the notes shared the machine during its second hour, so it ran slower than
+it would alone. The 16 modulator runs and their repeats are most of it: two waves of about 25 minutes, then the
+repeats of ff_cold.
