@@ -172,5 +172,14 @@ the 5e-4 run, and each takes a path of its own past the point where the one befo
 all four tolerances fails. The bench has no wall-clock limit of its own; the sign-off's limit for the bench
 stands.
 
+ff_cold halts most often: in the clean-clone CI run of commit 8ad4c32 all four of its runs halted at reltol 1e-3
+(4.5, 33.2, 40.5 and 55.6 us in), one of them again at 8.5e-4, while the twelve runs at the other corners halted
+once in all. Two other ways of starting ff_cold were tried on its four cases, side by side. reltol 5e-4 from
+the start halted once (dcin = +0.5, lp = 0, 31.0 us in); the other three were ended by hand without a halt at 33
+us (fast mode) and 134 us (low power). reltol 1e-3 with ``trtol=3.5`` halted once too (dcin = +0.5, lp = 0, 55.8
+us in, next to where reltol 1e-3 had halted), and its low-power runs cost about 1.8 times a first run; its complete
+run at dcin = -0.5, lp = 1 gave the same 0.218% FS as the CI run's repeat at 8.5e-4. Neither was taken, since
+both cost more than the repeats and neither is free of halts.
+
 A first run on the extracted ``integ1`` takes about 25 minutes of wall time when eight runs share the 8 cores,
 and the sign-off gives the bench 110 minutes a run, repeats included.
