@@ -181,5 +181,11 @@ us in, next to where reltol 1e-3 had halted), and its low-power runs cost about 
 run at dcin = -0.5, lp = 1 gave the same 0.218% FS as the CI run's repeat at 8.5e-4. Neither was taken, since
 both cost more than the repeats and neither is free of halts.
 
+In the clean-clone CI run of commit 6a97722, ff_cold at lp = 1 and dcin = -0.5 halted at 168.2 us (1e-3), 6.1 us
+(8.5e-4) and 182.6 us (7e-4) of its 227 us, and that run was still on its fourth tolerance past the 120-minute
+limit of CI. Repeats from the start therefore do not bound the CI time at ff_cold. Still open: the Newton try that
+diverges there is not found (which node leaves first, and whether a circuit node with too little capacitance or
+too much gain sets it), and a run cannot yet go on from a point before the halt instead of from the start.
+
 A first run on the extracted ``integ1`` takes about 25 minutes of wall time when eight runs share the 8 cores,
 and the sign-off gives the bench 110 minutes a run, repeats included.

@@ -164,3 +164,11 @@ That `.ci/run` took 5823 s (97 minutes) on this 8-core machine, over the 60-minu
 limit. Up to eight scratch ngspice runs for the notes shared the machine during its second hour, so it ran slower than
 it would alone. The 16 modulator runs and their repeats are most of it: two waves of about 25 minutes, then the
 repeats of ff_cold.
+
+A second clean-clone `.ci/run`, of commit 6a97722 (started 07:50), had not finished when this README was last
+written, 2 hours 3 minutes in, so it is over the 120-minute limit of CI. Its integ1 configuration ended in
+SIGNOFF PASS, and 15 of its 16 modulator runs had completed (worst mean error 0.254% FS at ff_cold). The last,
+ff_cold at lp = 1 and dcin = -0.5, had halted at 168.2 us (reltol 1e-3), 6.1 us (8.5e-4) and 182.6 us (7e-4),
+and was on its fourth and last tolerance. ff_cold halts about once a run at every tolerance tried, so its runs
+set the CI time, and CI does not reliably finish within its limit (note "Fast-mode stop at ff_cold").
+
