@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
@@ -26,18 +29,29 @@ INPUT_CM = 0.6
 POWER_UP = 1e-6
 ACCURATE_UNTIL = 3e-6
 DECK = "modulator.sp"
-LOG = "modulator.log"
-DATA = "modulator.txt"
+SEGMENT = "segment-{}"
+SNAPSHOT = "snapshot-{}.bin"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
-# A run that stops on a time step too small is repeated from the start at a tighter tolerance:
+SAVED = re.compile(r"^modulator checkpoint (\d+)$", re.MULTILINE)
+# Once clocked the run saves ngspice's state (snsave) every CHECKPOINT_CYCLES clock cycles. The
+# halts come where the transistor model returns NaN on a Newton try that diverged from ngspice's
+# predicted first iterate, on a long step after a node bent sharply (see the note "Fast-mode stop
+# at ff_cold"). A run that halts goes on from the last save before its last accepted point
+# (snload). A reloaded run can take the saved path again, so a breakpoint (a stop) goes after
+# that point at SPLITS of the step that led to it: the next step, which failed, ends there and the
+# prediction spans a shorter time. A halt at the same point again takes the next, smaller split.
+# When the splits are spent, after twice as many reloads as a run has saves, or on a halt in
+# power-up, the run is repeated from the start at a tighter tolerance:
 # (reltol during power-up, reltol once clocked).
-# A stop comes where the transistor model returns NaN on a diverging Newton iterate (see the note
-# "Fast-mode stop at ff_cold"). At a given reltol it comes at the same point whatever the solver,
-# the iteration limit or the largest step, and a slightly tighter reltol passes that point.
+CHECKPOINT_CYCLES = 8
+SPLITS = (1 / 2, 1 / 4, 1 / 8)
 ATTEMPTS = [(1e-4, 1e-3), (8.5e-5, 8.5e-4), (7e-5, 7e-4), (5e-5, 5e-4)]
-FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted",
-                     re.IGNORECASE)
+# ngspice's own errors, and snload's complaints about a saved state that does not fit the circuit
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|unable to read|but got -?\d+ for "
+                     r"|size for vector", re.IGNORECASE)
+VECTORS = ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"]
+BENCH_R = "bench_r"
 
 
 class BenchFailure(Exception):
@@ -45,18 +59,18 @@ class BenchFailure(Exception):
 
 
 class StepStop(BenchFailure):
-    def __init__(self, line):
+    def __init__(self, line, saved):
         super().__init__(f"ngspice: {line}")
         found = re.search(r"time\s*=\s*([-+0-9.eE]+)", line)
         self.time = float(found.group(1)) if found else None
+        self.saved = saved
 
 
 def spice(value):
     return f"{value:.10g}"
 
 
-def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop, attempt):
-    power_up, clocked = attempt
+def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop):
     high = period / 2 - 1e-9
     step = period / 100
     return f"""\
@@ -67,10 +81,9 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .include {ROOT}/spice/sdm.spice
 
 * abstol=1e-10 is 100 pA against the bias core's 2.5 uA; at 10 pA more runs stopped on a time step
-* too small. KLU in place of the default sparse solver, with which the fast-mode runs at ff_cold
-* stopped sooner. A stop names the first node of the matrix (the bias core's ngate), whatever
-* failed: the solution has turned NaN (see the note "Fast-mode stop at ff_cold").
-.options abstol=1e-10 klu
+* too small. The default sparse solver: ngspice reloads a saved state (snload) into a sparse
+* matrix, and a state saved with KLU crashed it.
+.options abstol=1e-10
 
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
 
@@ -79,37 +92,80 @@ xsdm vinp vinn vref clk lp bs vdd 0 sdm
 * lp follows the supply and the clock starts once it is up, as on the chip.
 vvdd vdd 0 pwl(0 0 {spice(POWER_UP)} {spice(vdd)})
 vvref vref_source 0 {spice(vref)}
-rvref vref_source vref 100
+rvref vref_source vref {BENCH_R} r=100
 vvinp vinp_source 0 {spice(INPUT_CM + INPUT_CM * dcin)}
-rvinp vinp_source vinp 1k
+rvinp vinp_source vinp {BENCH_R} r=1k
 vvinn vinn_source 0 {spice(INPUT_CM - INPUT_CM * dcin)}
-rvinn vinn_source vinn 1k
+rvinn vinn_source vinn {BENCH_R} r=1k
 vclk clk_source 0 pulse(0 {spice(vdd)} {spice(POWER_UP)} 1n 1n {spice(high)} {spice(period)})
-rclk clk_source clk 50
+rclk clk_source clk {BENCH_R} r=50
 vlp lp_source 0 pwl(0 0 {spice(POWER_UP)} {spice(lp * vdd)})
-rlp lp_source lp 1k
+rlp lp_source lp {BENCH_R} r=1k
+* The bench resistors have a model of their own, with no temperature coefficient, so that a
+* reloaded run can re-temper every device (see script_text).
+.model {BENCH_R} r
 
-.save v(clk) v(bs) i(vvdd) i(vvref)
+.save {" ".join(VECTORS)}
 .tran {spice(step)} {spice(stop)} 0 {spice(step)} uic
-
-.control
-* Power-up runs at reltol=1e-4, because the bias start-up stopped at 1e-3. Once clocked,
-* reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged (x1 within
-* 0.2 mV after 40 cycles), so the 16 runs fit in CI. A run that stops on a time step too small
-* is repeated at a tighter tolerance, three times at most.
-option reltol={power_up:g}
-stop when time > {spice(ACCURATE_UNTIL)}
-run
-delete all
-option reltol={clocked:g}
-resume
-set wr_singlescale
-set wr_vecnames
-wrdata {DATA} v(clk) v(bs) i(vvdd) i(vvref)
-rusage all
-.endc
 .end
 """
+
+
+def checkpoint_times(period, stop):
+    """Times of the state saves, every CHECKPOINT_CYCLES cycles once clocked."""
+    times = []
+    at = ACCURATE_UNTIL + CHECKPOINT_CYCLES * period
+    while at < stop - CHECKPOINT_CYCLES * period / 2:
+        times.append(at)
+        at += CHECKPOINT_CYCLES * period
+    return times
+
+
+def guard(until, data):
+    # ngspice goes on with the script after a halt, so every leg checks that it reached its end
+    return f"""\
+let tlast = time[length(time) - 1]
+if tlast < {spice(until)}
+  echo modulator halted
+  wrdata {data} {" ".join(VECTORS)}
+  rusage all
+  quit
+end
+"""
+
+
+def script_text(folder, segment, start, attempt, times, stop, period, breakpoint=None):
+    """ngspice commands of one segment: from zero (start None) or from saved state number start,
+    with an extra stop at breakpoint (a time, or None)."""
+    power_up, clocked = attempt
+    data = folder / (SEGMENT.format(segment) + ".txt")
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    if start is None:
+        # Power-up runs at reltol=1e-4, because the bias start-up stopped at 1e-3. Once clocked,
+        # reltol=1e-3 cuts the steps per cycle 2.2 times and left the bitstream unchanged (x1
+        # within 0.2 mV after 40 cycles), so the 16 runs fit in CI.
+        lines += [f"source {folder / DECK}", f"option reltol={power_up:g}",
+                  f"stop when time > {spice(ACCURATE_UNTIL)}", "run", "delete all",
+                  guard(ACCURATE_UNTIL, data), f"option reltol={clocked:g}"]
+        first = 0
+    else:
+        # The saved state carries the tolerances of the run that saved it. snload tempers the
+        # devices at 27 C before it loads the saved temperature; altering a model (here to the
+        # value it has) makes ngspice temper every device again at the corner's temperature.
+        lines += [f"snload {folder / DECK} {folder / SNAPSHOT.format(start)}",
+                  f"altermod {BENCH_R} tc1=0"]
+        first = start + 1
+    events = [(times[number], number) for number in range(first, len(times))]
+    if breakpoint is not None:
+        events.append((breakpoint, None))
+    for at, number in sorted(events):
+        lines += [f"stop when time > {spice(at)}", "resume", "delete all", guard(at, data)]
+        if number is not None:
+            lines += [f"snsave {folder / SNAPSHOT.format(number)}",
+                      f"echo modulator checkpoint {number}"]
+    lines += ["resume", guard(stop - period / 100, data),
+              f"wrdata {data} {' '.join(VECTORS)}", "rusage all", "quit"]
+    return "\n".join(lines) + "\n"
 
 
 def spiceinit_text():
@@ -123,22 +179,26 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder):
-    with open(folder / LOG, "w") as log:
+def simulate(folder, segment):
+    """Run one segment's script; return its log, or raise StepStop with the states it saved."""
+    name = SEGMENT.format(segment)
+    log_path = folder / (name + ".log")
+    with open(folder / (name + ".cmd")) as commands, open(log_path, "w") as log:
         try:
-            result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            result = subprocess.run(["ngspice", "-p"], cwd=folder, stdin=commands, stdout=log,
+                                    stderr=subprocess.STDOUT)
         except OSError as error:
             raise BenchFailure(f"ngspice did not start: {error}") from None
-    text = (folder / LOG).read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
+    saved = [int(found) for found in SAVED.findall(text)]
     for line in text.splitlines():
         if STOP.search(line):
-            raise StepStop(line.strip())
+            raise StepStop(line.strip(), saved)
     if result.returncode != 0:
-        raise BenchFailure(f"ngspice exited with {result.returncode}, see {folder / LOG}")
+        raise BenchFailure(f"ngspice exited with {result.returncode}, see {log_path}")
     for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchFailure(f"ngspice: {line.strip()}")
+        if FAILURE.search(line) or line.strip() == "modulator halted":
+            raise BenchFailure(f"ngspice: {line.strip()}, see {log_path}")
     return text
 
 
@@ -148,14 +208,91 @@ def describe(attempt):
 
 
 def log_figure(text, pattern, what):
-    found = re.search(pattern, text)
+    found = re.findall(pattern, text)
     if not found:
         raise BenchFailure(f"no {what} in the ngspice log")
-    return float(found.group(1))
+    return float(found[-1])
+
+
+def last_step(folder, segment):
+    """The last accepted point of a halted segment and the step that led to it, or None."""
+    try:
+        time = read_wrdata(folder / (SEGMENT.format(segment) + ".txt"), VECTORS)["time"]
+    except (OSError, ValueError):
+        return None
+    earlier = time[time < time[-1]]
+    if not len(earlier):
+        return None
+    return float(time[-1]), float(time[-1] - earlier[-1])
+
+
+def simulate_attempt(folder, attempt, times, stop, period):
+    """Segments of one tolerance, each going on from a saved state after a halt.
+
+    Returns the complete chain of segments as (segment number, time of the state it started from)
+    and the logs of the segments that completed, or raises StepStop when the tolerance has to be
+    tightened.
+    """
+    segments = {}      # segment number -> (parent segment, saved state it started from)
+    saver = {}         # saved state number -> segment that holds it now
+    splits = {}        # halt time in ps -> splits used on it
+    logs = []
+    segment, start, breakpoint = 1, None, None
+    while True:
+        (folder / (SEGMENT.format(segment) + ".cmd")).write_text(
+            script_text(folder, segment, start, attempt, times, stop, period, breakpoint))
+        segments[segment] = (saver.get(start), start)
+        try:
+            logs.append(simulate(folder, segment))
+            break
+        except StepStop as halt:
+            for number in halt.saved:
+                saver[number] = segment
+            # ngspice reports the time of its last, vanishing try; the step that failed first
+            # began at the last accepted point and was at most twice the step before it
+            point = last_step(folder, segment)
+            halt.when = (f"{halt.time * 1e6:.4f} us into the run" if halt.time is not None
+                         else "in the run")
+            key = round(point[0] * 1e12) if point is not None else None
+            used = splits.get(key, 0)
+            usable = [number for number in saver if point is not None and times[number] < point[0]]
+            if key is None or not usable or used == len(SPLITS) or segment > 2 * len(times):
+                raise
+            splits[key] = used + 1
+            start = max(usable)
+            # the states saved after the one reloaded belong to the abandoned path
+            for number in [number for number in saver if number > start]:
+                del saver[number]
+            last, step = point
+            breakpoint = last + SPLITS[used] * step
+            print(f"modulator: ngspice halted {halt.when} {describe(attempt)}, its log kept as "
+                  f"{SEGMENT.format(segment)}.log; going on from the state saved at "
+                  f"{times[start] * 1e6:.2f} us with a breakpoint {SPLITS[used]:g} of the last "
+                  f"step ({step * 1e9:.3g} ns) after the last accepted point, {last * 1e6:.6f} us",
+                  file=sys.stderr)
+            segment += 1
+    chain = []
+    while segment is not None:
+        parent, start = segments[segment]
+        chain.append((segment, times[start] if start is not None else 0.0))
+        segment = parent
+    return list(reversed(chain)), logs
+
+
+def joined_wave(folder, chain):
+    """The waveform of a chain of segments, each taken up to the first point of the next one."""
+    waves = [read_wrdata(folder / (SEGMENT.format(segment) + ".txt"), VECTORS) for segment, _ in chain]
+    parts = []
+    for index, wave in enumerate(waves):
+        keep = wave["time"] >= 0
+        if index + 1 < len(waves):
+            keep &= wave["time"] < waves[index + 1]["time"][0]
+        parts.append({name: values[keep] for name, values in wave.items()})
+    return {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
 
 
 def run():
-    folder = Path(setting("SIGNOFF_DIR"))
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     corner = setting("SIGNOFF_CORNER")
@@ -173,29 +310,34 @@ def run():
     period = 1 / CLOCK_HZ[lp]
     cycles = SETTLE_CYCLES + MEASURED_CYCLES + 1
     stop = POWER_UP + cycles * period
+    times = checkpoint_times(period, stop)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    # a run that stops on a time step too small is run again at the next tolerance, and its log is kept
+    (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop))
+    for stale in folder.glob("*"):
+        if stale.name.startswith(("segment-", "snapshot-", "stopped-")):
+            stale.unlink()
     for path, attempt in enumerate(ATTEMPTS, start=1):
-        (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp,
-                                             period, stop, attempt))
-        for stale in (DATA, LOG):
-            (folder / stale).unlink(missing_ok=True)
         try:
-            log = simulate(folder)
+            chain, logs = simulate_attempt(folder, attempt, times, stop, period)
             break
         except StepStop as halt:
             if path == len(ATTEMPTS):
                 raise BenchFailure(f"{halt}, at all {len(ATTEMPTS)} tolerances") from None
             # The repeat is reported in the bench's own words: the superseded attempt's ngspice
-            # message stays in its log, and the figures come from the complete run that follows.
-            kept = f"stopped-{path}.log"
-            (folder / LOG).rename(folder / kept)
-            when = f"{halt.time * 1e6:.2f} us into the run" if halt.time is not None else "early in the run"
-            print(f"modulator: ngspice halted {when} {describe(attempt)}, its log kept as "
-                  f"{kept}; run again {describe(ATTEMPTS[path])}", file=sys.stderr)
+            # messages stay in its logs, and the figures come from the complete run that follows.
+            for stale in folder.glob("*"):
+                if stale.name.startswith("segment-") and stale.suffix == ".log":
+                    stale.rename(folder / f"stopped-{path}-{stale.name}")
+                elif stale.name.startswith(("segment-", "snapshot-")):
+                    stale.unlink()
+            print(f"modulator: ngspice halted {halt.when} {describe(attempt)} with no saved "
+                  f"state left to go on from, its logs kept as stopped-{path}-*.log; run again "
+                  f"from the start {describe(ATTEMPTS[path])}", file=sys.stderr)
+    for stale in folder.glob("snapshot-*.bin"):
+        stale.unlink()
 
-    wave = read_wrdata(folder / DATA, ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"])
+    wave = joined_wave(folder, chain)
     time = wave["time"]
     if time[-1] < stop - period / 100:
         raise BenchFailure(f"transient stopped at {time[-1]:g} s of {stop:g} s")
@@ -205,13 +347,14 @@ def run():
     start, end = measured_window(rises)
     power = mean_power_mw(time, [(vdd, wave["i(vvdd)"]), (vref, wave["i(vvref)"])], start, end)
 
-    accepted = log_figure(log, r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
-    cpu = log_figure(log, r"Total analysis time \(seconds\)\s*=\s*(\S+)", "analysis time")
+    # ngspice's counts carry over a reload, so the last segment's are those of the whole chain
+    accepted = log_figure(logs[-1], r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
-          f"{cpu:.1f} s cpu {describe(attempt)}", file=sys.stderr)
+          f"{cpu:.1f} s cpu for all ngspice runs, {len(chain)} segment(s) in the run used {describe(attempt)}", file=sys.stderr)
 
 
 def main():

@@ -130,10 +130,15 @@ covering test belongs to a later part of the work say so, and the missing part s
      - medium
      - Probed with the clock running. The core holds within 39 uV and is not disturbed. The stop is a Newton
        try that diverges; the PSP model returns NaN on the diverged iterate (trapped under gdb), and ngspice
-       starts every shorter try from it. ``ngate`` is named only as the first node of the matrix. The stop
-       belongs to the path of a given reltol and struck tt runs too. The bench repeats a run that stops at reltol
-       8.5e-4, 7e-4 and 5e-4. See the notes "Fast-mode stop at ff_cold" and "Time step of the modulator bench".
-     - ``dc_mean`` at every corner, both modes, both inputs.
+       starts every shorter try from it. ``ngate`` is named only as the first node of the matrix. The diverging
+       try starts from ngspice's predicted first iterate, which put a folding node of OTA2 half a volt below
+       ground as it settled after slewing, and in fast mode the non-overlap loop of ``clkgen`` during a clock
+       edge. The bench saves the run's state every 8 cycles and, after a halt, goes on from the last save with
+       a breakpoint that shortens the step that failed; it repeats a run from the start at a tighter reltol
+       only when that does not clear the halt.
+       See the notes "Fast-mode stop at ff_cold" and "Time step of the modulator bench".
+     - ``dc_mean`` at every corner, both modes, both inputs; the bench's reloads by
+       ``tests/test_modulator_continuation.py``.
    * - T5
      - The reference nodes are 230 kOhm dividers with 4.7 pF, so VCMI sits 25 mV over VREF/2 at ss_cold with
        steps of a few mV at each phase. The charge is common mode and the rows are unaffected.

@@ -184,8 +184,101 @@ both cost more than the repeats and neither is free of halts.
 In the clean-clone CI run of commit 6a97722, ff_cold at lp = 1 and dcin = -0.5 halted at 168.2 us (1e-3), 6.1 us
 (8.5e-4) and 182.6 us (7e-4) of its 227 us, and that run was still on its fourth tolerance past the 120-minute
 limit of CI. Repeats from the start therefore do not bound the CI time at ff_cold. Still open: the Newton try that
-diverges there is not found (which node leaves first, and whether a circuit node with too little capacitance or
-too much gain sets it), and a run cannot yet go on from a point before the halt instead of from the start.
+diverges there was not found then, and a run could not go on from a point before the halt. Both are taken up
+in the next two sections.
+
+Where the diverging try starts
+------------------------------
+
+The ngspice here is built with ``--enable-predictor`` (its ``version -f`` lists it): the first Newton iterate
+of a new time point is extrapolated from the accepted points before it, not copied from the last one. To see
+the iterates, a scratch wrapper of the PSP library's evaluation function, preloaded into ngspice in a scratch
+folder, wrote out the solution vector handed to the model at each iteration from 4.541 us on, with the matrix
+index of every transistor terminal. The case was the stopped one of the clean-clone sign-off at ff_cold,
+lp = 1, dcin = +0.5 (KLU, halt at 4.5516 us, the same deck as in "Where the solution turns NaN").
+
+==========================  ==========================  =================================================
+Iterate                     ``foldp`` of OTA2 in        ``outn`` of ``integ2``
+                            ``integ2`` (drain of M12)
+==========================  ==========================  =================================================
+accepted, 4.5410 us         0.935 V                     1.529 V
+accepted, 4.5456 us         0.416 V                     1.606 V
+first try at 4.5516 us      -0.495 V                    1.704 V
+after one Newton update     0.364 V                     11.50 V
+==========================  ==========================  =================================================
+
+The folding node was coming back down from slewing, 0.52 V in 4.5 ns, onto its quiescent level, and the
+extrapolation over the next 6.1 ns step put it half a volt below ground. From there the first Newton update took
+the output of ``integ2`` to 11.5 V with the CMFB nodes beside it, the next put a bulk node of the CMFB at
+8.9 V, and a few iterations later entries reached 9e4 and the model's logarithms turned negative. The first
+try at 4.5471 us, rejected on its error estimate just before, had also been extrapolated (0.186 V against the
+0.935 V accepted).
+
+The folding nodes of OTA2 sit low in low-power mode. An operating point of the ``ota2`` bench gives them 0.17
+to 0.24 V at tt, ss_cold, ss_hot and ff_cold with lp = 1, against 0.31 to 0.46 V with lp = 0: ``vbnc`` comes
+from the long diode M16, whose gate-source voltage falls by about 0.33 V at a quarter of its current, while the
+wide cascodes' falls by about 0.16 V. A node that falls fast onto a low level is where an extrapolation
+overshoots below ground.
+
+Cause, then: the predicted first iterate overshoots a node that settles fast after a clock edge (here a folding
+node of OTA2 after slewing) to a voltage where the PSP model, which has no limiting, sends Newton away; ngspice
+then starts every shorter try from the NaN that follows. The circuit is not at fault at the accepted points.
+Whether the folding nodes of OTA2 should sit higher in low-power mode is a design question of its own; it was
+not changed here.
+
+A second case, fast mode this time, was dumped the same way: ff_cold, lp = 0, dcin = -0.5 on the sparse solver,
+which halted 5.20 us in. There the first try came during the 1 ns fall of the master clock: the prediction put
+``clk`` at 1.26 V against 2.52 V at the last accepted point, and three Newton updates later the input
+inverter's output and a node of the NOR gates of the non-overlap loop in ``clkgen`` stood at -2.5 V and
+40.5 V; one update more put a bulk node of a NOR's PMOS at 157 V. The same mechanism, a fast edge and a long
+predicted step, hits a regenerative loop here.
+
+Going on from a saved state
+---------------------------
+
+ngspice saves the state of a transient run with ``snsave`` and loads it into a new process with ``snload``
+(node voltages, the integration states of every device, the time, the step history and the task). The modulator
+bench now drives ngspice with a command script (``ngspice -p``). Once clocked, it saves the state every 8 clock
+cycles (1.56 us in fast mode, 6.25 us in low-power mode). A run that halts goes on, in a new ngspice process,
+from the last save before its last accepted point, with one more stop put after that point, half the last
+accepted step after it. ngspice ends a step at a stop, so the next step is at most half the last one, where
+the step that failed in the two halts dumped above was 1.3 and 1.75 times the last one, and the prediction
+spans a shorter time. A halt at the same point again puts the stop a quarter, then an eighth of that step
+after it. When those are
+spent, after twice as many reloads as a run has saves, or on a halt in power-up before the first save, the run
+is repeated from the start at the next tolerance, as before. Each leg of the script checks that it reached its
+end before it saves, because ngspice goes on with a script after a halt, and its next ``resume`` would start the
+run again from zero. The figures come from the chain of segments that completed, each taken up to the first
+point of the next.
+
+Checks, on scratch copies of the bench's decks:
+
+* A state saved with KLU crashed ngspice at the first ``resume`` after ``snload`` (a segmentation fault):
+  ``snload`` sets up a sparse matrix before it reads the options. The deck now uses the default sparse
+  solver. KLU had been taken for the one ff_cold run that it completed; by the cause above, the solver only
+  moves the halts. Side by side on 40 cycles, the two solvers had cost the same (note "CI time").
+* ``snload`` restores the tolerances with the task, and an ``option reltol`` given after it is not applied
+  (5e-4 gave the same 3634 accepted points as 1e-3). A reloaded run keeps the tolerance of the run that saved
+  the state.
+* ``snload`` tempers the devices at 27 C before it loads the saved temperature, and ``resume`` does not temper
+  them again (ngspice does so only when a run starts). A first trial of the reloads at ff_cold showed it: the
+  reloaded segments drew 0.48 mA from vdd against 0.42 mA before the reload and in the uninterrupted run of
+  the clean-clone CI of commit 6a97722, with the same bitstream mean, and a toy resistor with tc1 = 0.01 at
+  -40 C carried 1 mA after a reload against 3.03 mA before it. An ``altermod`` makes ngspice temper every device
+  again at the temperature it then holds, so the bench's resistors take a model of their own with no
+  temperature coefficient, and a reloaded run first sets that model's tc1 to 0, the value it has. The figures
+  of that first trial were discarded.
+* With that, a run reloaded at ff_cold, lp = 1, dcin = +0.5 from 4.0 to 4.5 us matched the uninterrupted run
+  on ``x1`` and ``x2`` to the microvolt and on the supply current to four digits, and a run reloaded at ff_cold,
+  lp = 0, dcin = -0.5 from 4.56 us drew 0.4254, 0.4235 and 0.4240 mA over its first three 0.78 us windows, as
+  the CI run of commit 6a97722 did.
+* That last case had halted 5.20 us in. Reloaded with the stop at half the last step, it ran past the halt to
+  7.5 us. Reloaded without the extra stop, with the bench's resistor model in the deck, it ran past it too, to
+  6.1 us, so this case does not show whether the stop or the reload moved the path.
+* ``tests/test_modulator_continuation.py`` runs the bench's reload logic on a small RC deck that halts at a
+  fixed time at -40 C: the reloads take each split from the last save and then give up, the chain of segments
+  joins into one increasing waveform with the average of an uninterrupted run, and the reloaded segment keeps
+  the deck's temperature (it fails without the ``altermod``).
 
 A first run on the extracted ``integ1`` takes about 25 minutes of wall time when eight runs share the 8 cores,
-and the sign-off gives the bench 110 minutes a run, repeats included.
+and the sign-off gives the bench 110 minutes a run, reloads and repeats included.

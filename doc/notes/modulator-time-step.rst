@@ -35,5 +35,8 @@ With this deck both runs at ff_cold and lp = 0 stopped again, 26 and 35 us into 
 at reltol 1e-3, with ngspice naming ``ngate``. The note "Fast-mode stop at ff_cold" shows that the core is not
 disturbed and finds the cause: on some points of a reltol-1e-3 path a Newton try diverges, the PSP model returns
 NaN on the diverged iterate, and ngspice restarts every later try of that step from it; ``ngate`` is only the
-first node of the matrix. The deck solves with KLU, and a run that stops is repeated from the start at reltol
-8.5e-4, 7e-4 and then 5e-4 once clocked, as that note describes.
+first node of the matrix. The diverging try starts from ngspice's predicted first iterate, which overshoots a
+node that settles fast after a clock edge. The bench saves the run's state every 8 cycles once clocked and, after
+a halt, goes on from the last save with a breakpoint that shortens the step that failed; only a halt in
+power-up, or one that the shorter steps do not clear, repeats the run from the start at reltol 8.5e-4, 7e-4
+and then 5e-4, as that note describes.

@@ -155,10 +155,12 @@ Newton iterations), so the difference came from the load on the machine, not fro
 extraction's wiring capacitors (all 487, or the 295 below 0.5 fF), the sparse solver in place of KLU, and
 `itl4=4` changed the time by less than 7% in the same side-by-side runs.
 
-A run that halts on a time step too small is repeated from the start at reltol 8.5e-4, then 7e-4, then 5e-4
-(note "Fast-mode stop at ff_cold"). In the CI run above, five runs were repeated: the tt run at lp = 0 and
-dcin = -0.5 once, and all four ff_cold runs, one of them twice. A repeat at 8.5e-4 cost 1578 to 1708 s, and the
-run at 7e-4 1903 s.
+A run that halts on a time step too small now goes on from its last saved state (saved every 8 clock cycles)
+with a breakpoint that shortens the step that failed, and is repeated from the start at reltol 8.5e-4, then
+7e-4, then 5e-4 only when that does not clear the halt (note "Fast-mode stop at ff_cold"). In the CI run of
+commit 8ad4c32, before this, five runs were repeated from the start: the tt run at lp = 0 and dcin = -0.5 once,
+and all four ff_cold runs, one of them twice. A repeat at 8.5e-4 cost 1578 to 1708 s, and the run at 7e-4
+1903 s.
 
 That `.ci/run` took 5823 s (97 minutes) on this 8-core machine, over the 60-minute aim and within the 120-minute
 limit. Up to eight scratch ngspice runs for the notes shared the machine during its second hour, so it ran slower than
