@@ -40,3 +40,25 @@ minutes, so it was not taken.
 Where that leaves it. With the plan's 16 runs of 289 cycles, two waves on 8 cores cost about 50 minutes before
 any repeat, the rest of the sign-off and the build about 10 more. Under 60 minutes needs each run about a third
 cheaper and free of repeats. The CI time stays over the aim, and is recorded with each CI run in the README.
+
+Halts and saved states
+----------------------
+
+Until commit 7d747c0 a run that halted was repeated from the start, so a late halt cost almost a whole run: the
+clean-clone CI of commit 6a97722 went past its 120-minute limit on one ff_cold run that halted at 168, 6 and 183
+us of its 227 us. The modulator bench now saves the run's state every 8 clock cycles and goes on from the last
+save after a halt (note "Fast-mode stop at ff_cold"), so a halt costs at most 8 cycles and a new ngspice process,
+about 3% of a run.
+
+The clean-clone CI of commit 7d747c0 took 6777 s (113 minutes), and none of its sixteen runs halted. The
+modulator runs took 36 minutes for the first eight (tt and ss_cold, 1984 to 2101 s of CPU each) and 47 for the
+second eight (ss_hot and ff_cold, 2440 to 2727 s); the set-up, the layout, ``signoff/integ1.toml`` and the AC
+benches took about 9 minutes before them, and the 16 offset samples and the bias runs about 20 after them. The
+second eight had about the step counts of the CI run of commit 6a97722 but a model evaluation time 37 to 67%
+longer (3% at tt), so the machine ran slower then. The three CI runs that completed took 97 (8ad4c32), 90 (the
+landing CI of 166fc82) and 113 minutes (7d747c0).
+
+Where that leaves it: the two waves of modulator runs have taken from about 50 minutes (8ad4c32, whose first
+runs took 1439 to 1590 s) to 83 minutes (7d747c0) on this machine, and the offset samples about 20 more. Under 60 minutes needs each modulator run at about half its cost, or fewer or shorter runs in
+CI than the plan's 16 of 289 cycles, which is the plan's to decide. Neither was done here, and the CI time stays
+over the aim.

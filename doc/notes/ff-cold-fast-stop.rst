@@ -280,5 +280,9 @@ Checks, on scratch copies of the bench's decks:
   joins into one increasing waveform with the average of an uninterrupted run, and the reloaded segment keeps
   the deck's temperature (it fails without the ``altermod``).
 
+In the clean-clone CI of commit 7d747c0, the first with this bench, none of the sixteen runs halted, so the
+reloads were not exercised there; the runs at ff_cold gave 0.109 to 0.242% FS, and their power (1.52 and 0.41 mW)
+agrees with the CI run of commit 6a97722 to three digits.
+
 A first run on the extracted ``integ1`` takes about 25 minutes of wall time when eight runs share the 8 cores,
 and the sign-off gives the bench 110 minutes a run, reloads and repeats included.

@@ -21,14 +21,11 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 8ad4c32 on a clean clone here on 2026-12-21, with an empty
+The figures below come from the `.ci/run` of commit 7d747c0 on a clean clone here on 2026-12-21, with an empty
 HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations.
-`signoff/integ1.toml` ended in SIGNOFF PASS. `signoff/sdadc.toml` ended in SIGNOFF FAIL, for two reasons that
-the commits after it mend or leave open. Five of its sixteen modulator runs completed only after the bench had
-repeated them at a tighter tolerance, and the sign-off voided those five because the bench's notice of the
-repeat quoted ngspice's message about the halted attempt; the bench now words that notice itself (note
-"Fast-mode stop at ff_cold"). The other failures are the rows that wait for the model and the decimator, which
-stand in `signoff/pending`. The figures of the five voided runs are those that the bench printed. Each corner
+`signoff/integ1.toml` ended in SIGNOFF PASS and `signoff/sdadc.toml` in SIGNOFF OPEN: every transistor row was
+met at every corner, and what failed is the rows that wait for the model and the decimator, which stand in
+`signoff/pending`. All sixteen modulator runs completed without a halt in that run. Each corner
 column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps
 or the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1`
 from its capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from
@@ -45,9 +42,9 @@ gives (135 fF at each summing node, 145 fF at each output). No figure comes from
 | CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 69.2 | 69.5 | 69.5 | 69.0 | deg | schematic |
 | Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 41.1 | 50.0 | 52.7 | 32.2 | ns | extracted |
 | Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 115 | 147 | 136 | 94.6 | ns | extracted |
-| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.22 | 0.23 | 0.21 | 0.23 | % FS | extracted |
+| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.24 | 0.23 | 0.21 | 0.24 | % FS | extracted |
 | Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.51 | | | | % FS | extracted |
-| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.73 | | | | % FS | extracted |
+| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.75 | | | | % FS | extracted |
 | Power, fast (`power_fast`) | ≤ 2.4 | 1.33 | | | | mW | extracted |
 | Power, low power (`power_lp`) | ≤ 0.7 | 0.357 | | | | mW | extracted |
 | Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us | schematic |
@@ -145,32 +142,29 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 
 ## Benchmark
 
-One modulator run (289 clock cycles, 1 us of power-up first) on the extracted `integ1` at tt in fast mode took
-375 accepted time steps a cycle and 1536 s of CPU time in the CI run of commit 8ad4c32, where eight runs shared
-the 8 cores; the sixteen first attempts took 1439 to 1590 s each. Model evaluation is 83% of it: the loop holds
-about 244 PSP transistors, and three quarters of the steps fall within 15 ns of the two clock edges. The CI run of
-commit ebc2a59 had given 943 s for the same run on the schematic, but side by side on this machine the two
-netlists cost the same: 40-cycle runs of that case took 318 s extracted and 325 s schematic (95,604 and 98,621
-Newton iterations), so the difference came from the load on the machine, not from the extraction. Dropping the
-extraction's wiring capacitors (all 487, or the 295 below 0.5 fF), the sparse solver in place of KLU, and
-`itl4=4` changed the time by less than 7% in the same side-by-side runs.
+One modulator run is 289 clock cycles after 1 us of power-up, on the extracted `integ1`. In the clean-clone CI
+run of commit 7d747c0 the sixteen runs took 358 to 388 accepted time steps a cycle and 1984 to 2727 s of CPU
+each (the bench's count over all its ngspice processes), eight at a time on the 8 cores. Model evaluation is most
+of it: the loop holds about 244 PSP transistors, a step takes about 5 Newton iterations, and three quarters of
+the steps fall within 15 ns of the two clock edges. The first eight runs (tt and ss_cold) took 1984 to 2101 s,
+close to the 1697 to 2061 s of analysis time that ngspice gave for the same cases in the CI run of commit
+6a97722. The second eight (ss_hot and ff_cold) took 2440 to 2727 s against 1449 to 1972 s there, with about the
+same step counts and a matrix load time (the model evaluation) 37 to 67% longer in the cases compared, against
+3% at tt, so the machine itself ran slower during that part of the run. Side by side on
+this machine, 40-cycle runs cost the same on the extracted netlist and on the schematic (318 and 325 s), and
+dropping the extraction's wiring capacitors, the sparse solver in place of KLU, and `itl4=4` changed the time by
+less than 7% (note "CI time").
 
 A run that halts on a time step too small now goes on from its last saved state (saved every 8 clock cycles)
 with a breakpoint that shortens the step that failed, and is repeated from the start at reltol 8.5e-4, then
-7e-4, then 5e-4 only when that does not clear the halt (note "Fast-mode stop at ff_cold"). In the CI run of
-commit 8ad4c32, before this, five runs were repeated from the start: the tt run at lp = 0 and dcin = -0.5 once,
-and all four ff_cold runs, one of them twice. A repeat at 8.5e-4 cost 1578 to 1708 s, and the run at 7e-4
-1903 s.
+7e-4, then 5e-4 only when that does not clear the halt (note "Fast-mode stop at ff_cold"). None of the sixteen
+runs of 7d747c0 halted. In the CI run of commit 8ad4c32, before this, five runs were repeated from the start,
+and in that of commit 6a97722 one ff_cold run halted three times, late in the run, and took that CI past its
+120-minute limit.
 
-That `.ci/run` took 5823 s (97 minutes) on this 8-core machine, over the 60-minute aim and within the 120-minute
-limit. Up to eight scratch ngspice runs for the notes shared the machine during its second hour, so it ran slower than
-it would alone. The 16 modulator runs and their repeats are most of it: two waves of about 25 minutes, then the
-repeats of ff_cold.
-
-A second clean-clone `.ci/run`, of commit 6a97722 (started 07:50), had not finished when this README was last
-written, 2 hours 3 minutes in, so it is over the 120-minute limit of CI. Its integ1 configuration ended in
-SIGNOFF PASS, and 15 of its 16 modulator runs had completed (worst mean error 0.254% FS at ff_cold). The last,
-ff_cold at lp = 1 and dcin = -0.5, had halted at 168.2 us (reltol 1e-3), 6.1 us (8.5e-4) and 182.6 us (7e-4),
-and was on its fourth and last tolerance. ff_cold halts about once a run at every tolerance tried, so its runs
-set the CI time, and CI does not reliably finish within its limit (note "Fast-mode stop at ff_cold").
-
+The `.ci/run` of commit 7d747c0 took 6777 s (113 minutes) on this 8-core machine, within the 120-minute limit of
+CI and far over the 60-minute aim: about 9 minutes for the set-up, the netlists, the layout, `signoff/integ1.toml`
+and the AC benches, 36 minutes for the first eight modulator runs, 47 for the second eight, and 20 for the 16
+offset samples and the bias runs that follow them. The CI run of commit 8ad4c32 had taken 97 minutes, and the
+landing CI of commit 166fc82 90 minutes, on the same bench before the saved states. The two waves of modulator
+runs set the CI time, and a slower hour of the machine moves it by a quarter (note "CI time").
