@@ -235,7 +235,7 @@ def simulate_attempt(folder, attempt, times, stop, period):
     """
     segments = {}      # segment number -> (parent segment, saved state it started from)
     saver = {}         # saved state number -> segment that holds it now
-    splits = {}        # halt time in ps -> splits used on it
+    splits = {}        # last accepted point before a halt, in ps -> splits used on it
     logs = []
     segment, start, breakpoint = 1, None, None
     while True:
@@ -331,9 +331,9 @@ def run():
                     stale.rename(folder / f"stopped-{path}-{stale.name}")
                 elif stale.name.startswith(("segment-", "snapshot-")):
                     stale.unlink()
-            print(f"modulator: ngspice halted {halt.when} {describe(attempt)} with no saved "
-                  f"state left to go on from, its logs kept as stopped-{path}-*.log; run again "
-                  f"from the start {describe(ATTEMPTS[path])}", file=sys.stderr)
+            print(f"modulator: ngspice halted {halt.when} {describe(attempt)}, and going on "
+                  f"from the saved states did not clear it; its logs kept as stopped-{path}-*.log; "
+                  f"run again from the start {describe(ATTEMPTS[path])}", file=sys.stderr)
     for stale in folder.glob("snapshot-*.bin"):
         stale.unlink()
 
@@ -354,7 +354,8 @@ def run():
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
-          f"{cpu:.1f} s cpu for all ngspice runs, {len(chain)} segment(s) in the run used {describe(attempt)}", file=sys.stderr)
+          f"{cpu:.1f} s cpu for all ngspice runs, {len(chain)} segment(s) in the run used "
+          f"{describe(attempt)}", file=sys.stderr)
 
 
 def main():
