@@ -155,14 +155,14 @@ def script_text(folder, segment, start, attempt, times, stop, period, breakpoint
         lines += [f"snload {folder / DECK} {folder / SNAPSHOT.format(start)}",
                   f"altermod {BENCH_R} tc1=0"]
         first = start + 1
-    events = [(times[number], number) for number in range(first, len(times))]
+    events = [(times[save], save) for save in range(first, len(times))]
     if breakpoint is not None:
         events.append((breakpoint, None))
-    for at, number in sorted(events):
+    for at, save in sorted(events):
         lines += [f"stop when time > {spice(at)}", "resume", "delete all", guard(at, data)]
-        if number is not None:
-            lines += [f"snsave {folder / SNAPSHOT.format(number)}",
-                      f"echo modulator checkpoint {number}"]
+        if save is not None:
+            lines += [f"snsave {folder / SNAPSHOT.format(save)}",
+                      f"echo modulator checkpoint {save}"]
     lines += ["resume", guard(stop - period / 100, data),
               f"wrdata {data} {' '.join(VECTORS)}", "rusage all", "quit"]
     return "\n".join(lines) + "\n"
@@ -208,10 +208,10 @@ def describe(attempt):
 
 
 def log_figure(text, pattern, what):
-    found = re.findall(pattern, text)
+    found = re.search(pattern, text)
     if not found:
         raise BenchFailure(f"no {what} in the ngspice log")
-    return float(found[-1])
+    return float(found.group(1))
 
 
 def last_step(folder, segment):
@@ -230,40 +230,40 @@ def simulate_attempt(folder, attempt, times, stop, period):
     """Segments of one tolerance, each going on from a saved state after a halt.
 
     Returns the complete chain of segments as (segment number, time of the state it started from)
-    and the logs of the segments that completed, or raises StepStop when the tolerance has to be
-    tightened.
+    and the log of its last segment, or raises StepStop when the tolerance has to be tightened.
     """
     segments = {}      # segment number -> (parent segment, saved state it started from)
     saver = {}         # saved state number -> segment that holds it now
     splits = {}        # last accepted point before a halt, in ps -> splits used on it
-    logs = []
     segment, start, breakpoint = 1, None, None
     while True:
         (folder / (SEGMENT.format(segment) + ".cmd")).write_text(
             script_text(folder, segment, start, attempt, times, stop, period, breakpoint))
         segments[segment] = (saver.get(start), start)
         try:
-            logs.append(simulate(folder, segment))
+            log = simulate(folder, segment)
             break
         except StepStop as halt:
-            for number in halt.saved:
-                saver[number] = segment
+            for save in halt.saved:
+                saver[save] = segment
             # ngspice reports the time of its last, vanishing try; the step that failed first
             # began at the last accepted point and was at most twice the step before it
             point = last_step(folder, segment)
             halt.when = (f"{halt.time * 1e6:.4f} us into the run" if halt.time is not None
                          else "in the run")
-            key = round(point[0] * 1e12) if point is not None else None
+            if point is None:
+                raise
+            last, step = point
+            key = round(last * 1e12)
             used = splits.get(key, 0)
-            usable = [number for number in saver if point is not None and times[number] < point[0]]
-            if key is None or not usable or used == len(SPLITS) or segment > 2 * len(times):
+            usable = [save for save in saver if times[save] < last]
+            if not usable or used == len(SPLITS) or segment > 2 * len(times):
                 raise
             splits[key] = used + 1
             start = max(usable)
             # the states saved after the one reloaded belong to the abandoned path
-            for number in [number for number in saver if number > start]:
-                del saver[number]
-            last, step = point
+            for save in [save for save in saver if save > start]:
+                del saver[save]
             breakpoint = last + SPLITS[used] * step
             print(f"modulator: ngspice halted {halt.when} {describe(attempt)}, its log kept as "
                   f"{SEGMENT.format(segment)}.log; going on from the state saved at "
@@ -276,7 +276,7 @@ def simulate_attempt(folder, attempt, times, stop, period):
         parent, start = segments[segment]
         chain.append((segment, times[start] if start is not None else 0.0))
         segment = parent
-    return list(reversed(chain)), logs
+    return list(reversed(chain)), log
 
 
 def joined_wave(folder, chain):
@@ -319,7 +319,7 @@ def run():
             stale.unlink()
     for path, attempt in enumerate(ATTEMPTS, start=1):
         try:
-            chain, logs = simulate_attempt(folder, attempt, times, stop, period)
+            chain, log = simulate_attempt(folder, attempt, times, stop, period)
             break
         except StepStop as halt:
             if path == len(ATTEMPTS):
@@ -348,7 +348,7 @@ def run():
     power = mean_power_mw(time, [(vdd, wave["i(vvdd)"]), (vref, wave["i(vvref)"])], start, end)
 
     # ngspice's counts carry over a reload, so the last segment's are those of the whole chain
-    accepted = log_figure(logs[-1], r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
+    accepted = log_figure(log, r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     print(f"mean_error_pct = {error:.6g}")

@@ -68,7 +68,7 @@ def test_reloaded_chain_joins_like_one_run(monkeypatch, tmp_path):
         return simulate(where, segment)
 
     monkeypatch.setattr(module, "simulate", mended)
-    chain, logs = module.simulate_attempt(folder, (1e-4, 1e-3), times, STOP, PERIOD)
+    chain, _ = module.simulate_attempt(folder, (1e-4, 1e-3), times, STOP, PERIOD)
     assert [segment for segment, _ in chain] == [1, 2]
     assert chain[1][1] == pytest.approx(100e-9)
     joined = module.joined_wave(folder, chain)
