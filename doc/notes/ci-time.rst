@@ -62,3 +62,15 @@ Where that leaves it: the two waves of modulator runs have taken from about 50 m
 runs took 1439 to 1590 s) to 83 minutes (7d747c0) on this machine, and the offset samples about 20 more. Under 60 minutes needs each modulator run at about half its cost, or fewer or shorter runs in
 CI than the plan's 16 of 289 cycles, which is the plan's to decide. Neither was done here, and the CI time stays
 over the aim.
+
+Further attempts at a cheaper run, in this session, each a scratch 40-cycle run of tt, lp = 0, dcin = +0.5
+beside the committed deck of the time (95,604 Newton iterations):
+
+* ``method=gear`` in the deck: the same counts to the iteration, because the sign-off's header already sets
+  Gear integration.
+* Trapezoidal integration: 81,464 iterations, but it halted 6.7 us in.
+* A largest step of a 25th of the period in place of a 100th: 91,472 iterations (4% fewer), x1 within 0.11 mV
+  and the same bits; not taken for so little.
+* ``trtol=14``: 74,117 iterations (22% fewer), x1 within 0.9 mV and the same 40 bits. The four whole tt runs
+  with it, under the reloading bench, halted three times in the first 11 us of one run (5.5, 11.2 and 11.4 us),
+  where the default trtol of 7 halted none, so the longer steps bring more halts; it was stopped and not taken.
