@@ -44,6 +44,7 @@ signoff: netlist venv layout
 	done; \
 	for config in $(CONFIGS); do wait -n || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	if [ $$status -ne 0 ]; then .ci/failures; fi; \
 	exit $$status
 
 # every test: unit tests, then the whole sign-off, then what stays open

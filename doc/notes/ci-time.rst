@@ -74,3 +74,21 @@ beside the committed deck of the time (95,604 Newton iterations):
 * ``trtol=14``: 74,117 iterations (22% fewer), x1 within 0.9 mV and the same 40 bits. The four whole tt runs
   with it, under the reloading bench, halted three times in the first 11 us of one run (5.5, 11.2 and 11.4 us),
   where the default trtol of 7 halted none, so the longer steps bring more halts; it was stopped and not taken.
+
+A failed landing run
+--------------------
+
+The landing CI of commit 1c293b5 failed after 5901 s: the sign-off of ``signoff/sdadc.toml`` measured no figure
+for the ``offset`` row, so the goal ``dc_total_tt_pct`` had nothing to add up and failed with it. The part of
+that CI's output on record is its last lines, which do not show which offset sample failed or why. The offset
+deck was not changed between the landing CI of commit 166fc82, where it passed, and this one, and the
+clean-clone CI of commit 7d747c0 measured all 16 samples (worst 0.51% FS). A scratch ``signoff sim`` of the
+offset bench at tt on this machine (16 samples, eight at a time, 7.7 minutes a sample, 15 minutes in all) also
+gave all 16, worst 0.512% FS on the schematic. The cause is therefore not known. When a sign-off run fails,
+``make signoff`` now ends its output with the failed checks and items again, the last lines of every run log
+that they name, and the machine's free disk, cores and load (``.ci/failures``), so that the part of a CI log
+that is kept shows them.
+
+The same scratch run was made with the deck switched to reltol 1e-3 at 2 us, as the modulator bench does once
+clocked: 5.2 in place of 7.7 minutes a sample, but every sample's signed offset moved by about 0.009% FS, which
+lowered the worst one from 0.512 to 0.504% FS. Not taken: the offset row keeps reltol 1e-4.
