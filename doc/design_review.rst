@@ -64,7 +64,11 @@ covering test belongs to a later part of the work say so, and the missing part s
      - medium
      - Hann window at bin 37, worst tone phase in the budget, and the model reports the dip near 0.32 of
        the band.
-     - Later part (model and its SNDR routine tests).
+     - The SNDR routine's tests (``tests/test_spectrum.py``): a sine with known white noise reads its SNR within
+       0.5 dB, and the ideal loop's bitstream, equal bit for bit to ``pydsm``'s, reads 84.7 ± 1 dB at bin 37
+       for a sine and a cosine tone. In a scratch run a rectangular window read about 57 dB on the cosine's
+       bitstream but about 85 dB on the sine's, so the reading depends on the tone phase and the test uses both. The
+       model bench's bins 37, 83 and 85 at ss_hot come with that bench (``signoff/pending``).
    * - R8
      - A one-inverter level shifter inverted the bitstream, so every decimator word had the wrong sign.
      - medium

@@ -1,0 +1,98 @@
+"""SNDR of a bitstream with a coherent test tone."""
+
+import numpy as np
+
+POINTS = 65536
+OSR = 128
+SIGNAL_BIN = 37
+LEVEL_DBFS = -3.0
+SIGNAL_HALF_WIDTH = 2  # bins each side of the tone
+LOW_BINS = 3  # bins 0 to 2 are left out
+DRAWS = 200
+REACHED = 190
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def tone(signal_bin=SIGNAL_BIN, level_dbfs=LEVEL_DBFS, points=POINTS, phase=0.0):
+    """Sine of level_dbfs (0 dBFS is a peak of 1) on a bin of a record of points."""
+    if not 0 < signal_bin < points // 2:
+        raise SpectrumError(f"bin {signal_bin} is not inside a record of {points} points")
+    n = np.arange(points)
+    return 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * signal_bin * n / points + phase)
+
+
+def band_bins(points, signal_bin, osr):
+    """Signal bins and noise bins of a record."""
+    if points % (2 * osr):
+        raise SpectrumError(f"{points} points do not split into bands of OSR {osr}")
+    band = points // (2 * osr)
+    signal = np.arange(signal_bin - SIGNAL_HALF_WIDTH, signal_bin + SIGNAL_HALF_WIDTH + 1)
+    if signal[0] < LOW_BINS or signal[-1] >= band:
+        raise SpectrumError(f"tone bin {signal_bin} is not inside bins {LOW_BINS} to {band - 1}")
+    noise = np.setdiff1d(np.arange(LOW_BINS, band), signal)
+    return signal, noise
+
+
+def powers(bits, signal_bin=SIGNAL_BIN, osr=OSR):
+    """Signal power and in-band noise power in FS^2, one pair for each row of bits.
+
+    A Hann window is used. The tone's bins +-2 are the signal, and the other bins
+    of the band (the first points/(2 OSR) bins) above bin 2 are the noise.
+    """
+    try:
+        bits = np.asarray(bits, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SpectrumError(f"record is not numbers: {error}") from None
+    if bits.ndim not in (1, 2) or bits.shape[-1] < 2 * osr:
+        raise SpectrumError(f"record of shape {bits.shape} is too short or not one row a run")
+    if not np.all(np.isfinite(bits)):
+        raise SpectrumError("record is not finite")
+    points = bits.shape[-1]
+    signal, noise = band_bins(points, signal_bin, osr)
+
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    spectrum = np.fft.rfft(bits * window, axis=-1)
+    power = 2 * np.abs(spectrum) ** 2 / (points * np.sum(window ** 2))
+    return power[..., signal].sum(axis=-1), power[..., noise].sum(axis=-1)
+
+
+def inband_noise(bits, signal_bin=SIGNAL_BIN, osr=OSR):
+    """In-band noise power in FS^2 (the noise of sndr_db)."""
+    return powers(bits, signal_bin, osr)[1]
+
+
+def sndr_db(bits, signal_bin=SIGNAL_BIN, osr=OSR):
+    signal, noise = powers(bits, signal_bin, osr)
+    if np.any(noise <= 0):
+        raise SpectrumError("no in-band noise")
+    return 10 * np.log10(signal / noise)
+
+
+def _finite(values):
+    try:
+        values = np.asarray(values, dtype=float).ravel()
+    except (TypeError, ValueError) as error:
+        raise SpectrumError(f"values are not numbers: {error}") from None
+    if values.size == 0:
+        raise SpectrumError("no values")
+    if not np.all(np.isfinite(values)):
+        raise SpectrumError("a value is not finite")
+    return values
+
+
+def reached_by(values, count=REACHED, draws=DRAWS):
+    """Highest SNDR that count of the draws reach or exceed."""
+    values = _finite(values)
+    if values.size != draws:
+        raise SpectrumError(f"{values.size} draws, {draws} expected")
+    return float(np.sort(values)[draws - count])
+
+
+def worst(values):
+    """Lowest SNDR of several corners or modes, given as a mapping or a sequence."""
+    if isinstance(values, dict):
+        values = list(values.values())
+    return float(np.min(_finite(values)))

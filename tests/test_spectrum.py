@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from sdadc.spectrum import SpectrumError, inband_noise, powers, reached_by, sndr_db, tone, worst  # noqa: E402
+
+LONG = 2 ** 20  # sixteen times the judged record, so the noise estimate scatters by about 0.1 dB
+
+
+def db(ratio):
+    return 10 * np.log10(ratio)
+
+
+def test_tone_level():
+    sine = tone(37, -3.0)
+    assert sine.size == 65536
+    assert np.max(np.abs(sine)) == pytest.approx(10 ** (-3 / 20), rel=1e-6)
+    signal, _ = powers(sine)
+    assert signal == pytest.approx(0.5 * 10 ** (-3 / 10), rel=1e-4)
+    assert powers(tone(37, -9.0))[0] / signal == pytest.approx(10 ** (-6 / 10), rel=1e-4)
+
+
+def test_sine_with_white_noise():
+    rng = np.random.default_rng(2)
+    sigma = 10 ** (-40 / 20)
+    record = tone(37 * 16, -3.0, LONG) + sigma * rng.standard_normal(LONG)
+    signal = 0.5 * 10 ** (-3 / 10)
+    inband = sigma ** 2 / 128
+    assert db(inband_noise(record, 37 * 16) / inband) == pytest.approx(0.0, abs=0.3)
+    assert sndr_db(record, 37 * 16) == pytest.approx(db(signal / inband), abs=0.5)
+
+
+def test_band_follows_the_oversampling_ratio():
+    rng = np.random.default_rng(3)
+    record = tone(37 * 16, -3.0, LONG) + 0.01 * rng.standard_normal(LONG)
+    assert sndr_db(record, 37 * 16, osr=64) == pytest.approx(sndr_db(record, 37 * 16) - 3.0, abs=0.3)
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi / 2])
+def test_ideal_bitstream_from_pydsm(phase):
+    from pydsm.delsig import simulateDSM
+
+    abcd = np.array([[1.0, 0.0, 0.25, -0.25], [0.5, 1.0, 0.0, -0.25], [0.0, 1.0, 0.0, 0.0]])
+    bits = simulateDSM(tone(37, -3.0, phase=phase), abcd)[0]
+    # a rectangular window reads 57 dB on the cosine's bitstream
+    assert sndr_db(bits) == pytest.approx(84.7, abs=1.0)
+    # a tone's skirt in the noise bins reads it too low
+    assert sndr_db(bits, 33) < 40
+
+
+def test_rows_are_runs():
+    rng = np.random.default_rng(4)
+    records = tone(37, -3.0) + rng.standard_normal((3, 65536)) * np.array([[1e-3], [1e-4], [1e-5]])
+    together = sndr_db(records)
+    assert together.shape == (3,)
+    for row in range(3):
+        assert together[row] == pytest.approx(sndr_db(records[row]), abs=1e-9)
+    assert together[1] - together[0] == pytest.approx(20.0, abs=1.0)
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending", "shuffled"])
+def test_reached_by_190_of_200(order):
+    values = 60.0 + 0.1 * np.arange(200)
+    if order == "descending":
+        values = values[::-1]
+    if order == "shuffled":
+        values = np.random.default_rng(5).permutation(values)
+    assert reached_by(values) == pytest.approx(61.0, abs=1e-9)
+    assert np.count_nonzero(values >= reached_by(values)) == 190
+
+
+@pytest.mark.parametrize("values", [[84.1, 79.3], [79.3, 84.1], (79.3, 84.1, 80.0)])
+def test_worst_of_several(values):
+    assert worst(values) == 79.3
+
+
+def test_worst_of_modes():
+    assert worst({"fast": 83.0, "lp": 81.5}) == 81.5
+    assert worst({"lp": 81.5, "fast": 83.0}) == 81.5
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sndr_db(np.r_[tone(37, -3.0)[:-1], np.nan]),
+    lambda: sndr_db(tone(37, -3.0)[:65000]),
+    lambda: sndr_db(np.zeros((2, 2, 65536))),
+    lambda: sndr_db(tone(4, -3.0), 4),
+    lambda: sndr_db(tone(254, -3.0), 254),
+    lambda: sndr_db(np.zeros(65536)),
+    lambda: tone(40000, -3.0),
+    lambda: reached_by(np.arange(199.0)),
+    lambda: reached_by(np.r_[np.arange(199.0), np.nan]),
+    lambda: worst([]),
+    lambda: worst([80.0, np.nan]),
+    lambda: worst({"fast": 83.0, "lp": None}),
+])
+def test_garbled_input_fails(call):
+    with pytest.raises(SpectrumError):
+        call()

@@ -89,6 +89,32 @@ The block benches that no locked row uses ran by hand on commit ebc2a59 (`signof
 | Non-overlap gap, smallest (`clkgen`) | ≥ 2 at ff_cold | 3.56 | 3.42 | 5.37 | 2.40 | ns |
 | Non-overlap gap, largest (`clkgen`) | ≤ 8 at ss_cold | 3.59 | 3.42 | 5.40 | 2.43 | ns |
 
+### The sinc3 decimator
+
+`rtl/sinc3.sv` divides the bitstream by 128 in both modes. Three integrators add `bs` (taken as 0 and 1) at the
+modulator clock, and every 128th clock three combs turn the last integrator into a 22-bit offset-binary word, so
+that a run of ones reads 2^21 (+FS), a run of zeros 0 (-FS) and alternating bits 2^20 (zero). `valid` is high for
+one clock with each new word. The first three words after reset come from combs that are still filling and are
+not given. The integrators wrap modulo 2^22, which the combs undo because every word lies within 0 to 2^21.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | modulator clock in the 1.2 V core domain, 5.12 or 1.28 MHz |
+| rst_n | in | asynchronous reset, active low |
+| bs | in | bitstream, 1 for +FS, taken at the rising edge of clk |
+| data[21:0] | out | word, offset binary (0 is -FS, 2^20 is zero, 2^21 is +FS) |
+| valid | out | high for one clock when a new word is on data, once every 128 clocks |
+
+The `decimator` bench plays the bitstreams in `tests/cases/decimator/` (runs of ones, zeros and alternating bits,
+and the model's bitstreams at +0.5 FS and of a -3 dBFS tone, written by `make_cases.py` beside them) into the RTL
+in Icarus and compares every word, with the clock edge it came on, with the Python reference in
+`python/sdadc/decimator.py`. A reset test asserts reset at the start and again in mid-run and counts the clock
+cycles after reset with an unknown output bit. The planted fault `sinc3_narrow_integrator` makes the registers
+one bit too narrow for the full-scale word, so a run of ones reads 0. The `flow` bench runs the kit's stock
+OpenROAD flow from `$FLOW_HOME` on `sinc3` at 5.12 MHz (`flow/`), with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries as corners of one run and a 5% derate, and reads the worst setup or hold slack over
+both corners and the routing, DRC and antenna violations from its reports.
+
 ## Ports of `sdm`
 
 | Port | Level |
@@ -120,7 +146,9 @@ bench at the crossings beyond the signed corners (about 20 minutes), and `make l
 `doc/integ1_layout.png` from the built layout.
 
 The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice, xschem, Magic,
-netgen and KLayout, and the IHP SG13G2 kit under `PDK_ROOT`. `make test` runs `signoff run` on both
+netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog for the decimator bench, and
+OpenROAD-flow-scripts under `FLOW_HOME` for the flow bench. The venv's `pydsm`, against which the model's ideal
+loop is tested, builds only where Debian's `libopenblas-dev` is installed; `.ci/run` installs it. `make test` runs `signoff run` on both
 configurations in `signoff/`: `sdadc.toml` judges every locked limit of the modulator at every corner, and
 `integ1.toml` gives the drawn first integrator DRC, LVS and its settling row on the extracted netlist. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -133,8 +161,10 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `cells/` | xschem leaf cells: `ota` (OTA1), `ota2` (OTA2 at half current), `cmfb`, `bias`, `tgate`, `comparator`, `clkgen` |
 | `spice/` | hand-written levels above them: `integ1`, `integ2`, `sdm` |
 | `layout/` | the Magic script that draws `integ1`, and its capacitance-only extraction for simulation |
-| `benches/` | ngspice decks and the modulator's command bench |
-| `python/sdadc/` | the measurement code (waveform reader, bitstream mean, power, settling, offset) |
+| `rtl/` | the sinc3 decimator in SystemVerilog |
+| `flow/` | the decimator's configuration and constraints for the stock OpenROAD flow |
+| `benches/` | ngspice decks, the modulator's command bench, and the decimator and flow benches |
+| `python/sdadc/` | the measurement code (waveform reader, bitstream mean, power, settling, offset), the behavioural model of the loop, the SNDR routine and the reference decimator |
 | `signoff/` | the two sign-off configurations (`sdadc`, `integ1`), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings beyond the signed corners, run outside CI |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
