@@ -331,8 +331,8 @@ def run():
                     stale.rename(folder / f"stopped-{path}-{stale.name}")
                 elif stale.name.startswith(("segment-", "snapshot-")):
                     stale.unlink()
-            print(f"modulator: ngspice halted {halt.when} {describe(attempt)}, and going on "
-                  f"from the saved states did not clear it; its logs kept as stopped-{path}-*.log; "
+            print(f"modulator: ngspice halted {halt.when} {describe(attempt)}, and no state saved "
+                  f"before it cleared the halt; its logs kept as stopped-{path}-*.log; "
                   f"run again from the start {describe(ATTEMPTS[path])}", file=sys.stderr)
     for stale in folder.glob("snapshot-*.bin"):
         stale.unlink()
