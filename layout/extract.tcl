@@ -34,10 +34,14 @@ proc scale {value factor} {
     return "[format %.6g [expr {$number * $factor}]]$unit"
 }
 
+# ext2spice writes the wiring capacitors in an order that changes from one run to the next. The
+# order of the matrix entries then changes the rounding, and with it where a long transient stops on
+# a time step, so we write them sorted by their nets and numbered afresh.
 set input [open $raw]
 set output [open $out w]
 puts $output "* integ1 extracted by layout/extract.tcl from build/layout/integ1.gds, fingers folded"
 set folded 0
+set wiring {}
 while {[gets $input line] >= 0} {
     if {[regexp {^(X\S+ .* sg13_hv_[np]mos) (.*) M=([0-9]+)$} $line -> head params fingers]} {
         set kept {}
@@ -50,6 +54,20 @@ while {[gets $input line] >= 0} {
         incr folded
     } elseif {[regexp {M=} $line]} {
         error "unexpected multiplier: $line"
+    } elseif {[regexp {^C\S+ (\S+) (\S+) (\S+)(.*)$} $line -> a b value rest]} {
+        lappend wiring [list {*}[lsort [list $a $b]] $value $rest]
+        continue
+    } elseif {[regexp {^\.ends} $line]} {
+        set number 0
+        foreach cap [lsort -unique $wiring] {
+            lassign $cap a b value rest
+            puts $output "C$number $a $b $value$rest"
+            incr number
+        }
+        if {$number != [llength $wiring]} {error "two wiring capacitors are alike"}
+        set wiring {}
+    } elseif {[regexp {^C} $line]} {
+        error "unexpected capacitor: $line"
     }
     puts $output $line
 }
