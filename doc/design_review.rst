@@ -108,6 +108,13 @@ covering test belongs to a later part of the work say so, and the missing part s
      - Each integrating capacitor's 1 TOhm path runs through a bench source of VCMO - VCMI, and each AC bench
        fails unless the OTA input common mode is within 10 mV of VCMI.
      - ``ota1``, ``ota2``, ``cmfb1``, ``cmfb2`` at every corner.
+   * - S4
+     - From a cold start VCMI and VCMO settle with a time constant of about 3 us under the clocked load, so
+       ``settle1`` steps (3.2 us) and ``offset`` measures (2.4 us) while VCMI is about 0.3 V above VREF/2.
+     - medium
+     - Open: a longer warm-up, a faster start of the dividers, or both. See "Reference nodes settle after the
+       warm-up".
+     - Not covered yet. Scratch runs of the modulator and ``settle1`` decks, recorded in that note.
    * - T1
      - OTA2 drew OTA1's current, because the ``vbp2`` replica equals ``vbp1``, so fast-mode power was 1.67 mW
        against the planned 1.34 mW. Halving only its tail and tops would leave CMFB2's device cut off.

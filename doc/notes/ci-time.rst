@@ -84,7 +84,7 @@ that CI's output on record is its last lines, which do not show which offset sam
 deck was not changed between the landing CI of commit 166fc82, where it passed, and this one, and the
 clean-clone CI of commit 7d747c0 measured all 16 samples (worst 0.51% FS). A scratch ``signoff sim`` of the
 offset bench at tt on this machine (16 samples, eight at a time, 7.7 minutes a sample, 15 minutes in all) also
-gave all 16, worst 0.512% FS on the schematic. The cause is therefore not known. When a sign-off run fails,
+gave all 16, worst 0.512% FS on the schematic. The cause was not known then. When a sign-off run fails,
 ``make signoff`` now ends its output with the failed checks and items again, the last lines of every run log
 that they name, and the machine's free disk, cores and load (``.ci/failures``), so that the part of a CI log
 that is kept shows them.
@@ -92,3 +92,24 @@ that is kept shows them.
 The same scratch run was made with the deck switched to reltol 1e-3 at 2 us, as the modulator bench does once
 clocked: 5.2 in place of 7.7 minutes a sample, but every sample's signed offset moved by about 0.009% FS, which
 lowered the worst one from 0.512 to 0.504% FS. Not taken: the offset row keeps reltol 1e-4.
+
+The clean-clone CI of commit 7f7d40a then passed in 6545 s (109 minutes), with the same figures as that of commit
+7d747c0 but for two runs on the same code: tt at lp = 0, dcin = -0.5 halted 35.96 us in and went on from the state
+saved at 35.81 us (the first use of the saved states in CI, with the same 0.242% FS as the uninterrupted run of
+7d747c0), ff_cold at lp = 1, dcin = +0.5 halted 4.55 us in, before its first saved state, and was run again from
+the start at reltol 8.5e-4 (the same 0.109% FS), and ss_hot at lp = 1, dcin = -0.5 read 0.194% FS against
+0.206% FS. The two clones' extracted
+``integ1`` differed only in the order of its 487 wiring capacitors: Magic's ``ext2spice`` writes them in an order
+that changes from one build to the next. A different order of the matrix entries rounds differently, and the
+long transients then part ways, in the bitstream and in where a step fails. The offset deck cannot go on after
+a halt, so a sample that halts in one build and not in another would give exactly the failed landing run above.
+That is the likely cause, though it was not reproduced. ``layout/extract.tcl`` now writes the wiring capacitors
+sorted by their nets and numbered afresh; two builds in a row gave byte-identical netlists with the same 487
+capacitors as before, so a CI run on a given commit now simulates the same netlist wherever it is built.
+
+
+The clean-clone CI of commit 210a641, the first with the sorted capacitors and with the decimator and flow
+benches, passed in 5858 s (98 minutes). Five of its sixteen modulator runs halted, seven times in all, and each
+went on from a saved state or, before its first save, from the start at a tighter tolerance. Its figures equal
+those of 7f7d40a to the digits the README gives, but for ff_cold, whose worst bitstream error read 0.230 in place
+of 0.242% FS.

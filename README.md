@@ -21,11 +21,13 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 7d747c0 on a clean clone here on 2026-12-21, with an empty
+The figures below come from the `.ci/run` of commit 210a641 on a clean clone here on 2026-12-21, with an empty
 HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations.
-`signoff/integ1.toml` ended in SIGNOFF PASS and `signoff/sdadc.toml` in SIGNOFF OPEN: every transistor row was
-met at every corner, and what failed is the rows that wait for the model and the decimator, which stand in
-`signoff/pending`. All sixteen modulator runs completed without a halt in that run. Each corner
+`signoff/integ1.toml` ended in SIGNOFF PASS and `signoff/sdadc.toml` in SIGNOFF OPEN: every transistor row and
+the four decimator rows were met, and what failed is the rows that wait for the model bench, which stand in
+`signoff/pending`. All sixteen modulator runs completed. Five of them halted on a time step on the way (the four
+at ff_cold and one at tt) and went on from a saved state, or, when the halt came before the first save, ran
+again from the start at a tighter tolerance. Each corner
 column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps
 or the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1`
 from its capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from
@@ -42,12 +44,16 @@ gives (135 fF at each summing node, 145 fF at each output). No figure comes from
 | CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 69.2 | 69.5 | 69.5 | 69.0 | deg | schematic |
 | Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 41.1 | 50.0 | 52.7 | 32.2 | ns | extracted |
 | Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 115 | 147 | 136 | 94.6 | ns | extracted |
-| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.24 | 0.23 | 0.21 | 0.24 | % FS | extracted |
+| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.24 | 0.23 | 0.21 | 0.23 | % FS | extracted |
 | Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.51 | | | | % FS | extracted |
 | Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.75 | | | | % FS | extracted |
 | Power, fast (`power_fast`) | ≤ 2.4 | 1.33 | | | | mW | extracted |
 | Power, low power (`power_lp`) | ≤ 0.7 | 0.357 | | | | mW | extracted |
 | Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us | schematic |
+| Decimator words that differ from the reference (`decimator_bench`) | 0 | 0 | | | | words | RTL |
+| Cycles after reset with an unknown output bit (`decimator_reset`) | 0 | 0 | | | | cycles | RTL |
+| Worst setup or hold slack, slow and fast libraries (`decimator_slack`) | ≥ 0 | 0.087 | | | | ns | routed |
+| Routing, DRC and antenna violations (`decimator_violations`) | 0 | 0 | | | | | routed |
 
 The power rows are specified at tt; the other corners drew 0.90 and 0.24 mW (ss_cold), 1.21 and 0.32 mW
 (ss_hot), and 1.52 and 0.41 mW (ff_cold) in fast and low-power mode. The start-up figure is 0 at every corner and
@@ -55,9 +61,12 @@ both ramps because the core current is already within its 5% band when vdd passe
 extracted `integ1`, 0.51% FS, is 0.01 over the 0.5% FS that the plan allots to it and within its 1% limit; the
 schematic had given 0.28% FS in the CI run of commit ebc2a59. The extracted devices have other names and
 junction geometry, and whether the rise comes from the layout or from other draws of the same seed was not
-separated. The SNDR rows, the
-model's agreement with the transistors and the decimator rows wait for the model and the sinc3 decimator, and
-stand in `signoff/pending`.
+separated. The settling and offset rows were taken before VCMI and VCMO had settled from the cold start (VCMI
+about 0.3 V over VREF/2 when the step comes), which is open (note "Reference nodes settle after the warm-up").
+The SNDR rows and the model's agreement with the transistors wait for the model bench, and stand in
+`signoff/pending`. The decimator rows have no process corner: the Icarus bench and the reset test run the RTL,
+and the flow's slack is the worse of its slow and fast library corners, here the hold-type removal check of
+`rst_n` at the fast corner, which has a minimum input delay of 0 ns.
 
 The input pair of OTA1 has gm = 416 uS per device at ss_hot in fast mode (166 uS in low-power mode), against the
 settling floor of 250 uS at the full tail. OTA2 has exactly half of that. Every AC bench held its output common
@@ -188,7 +197,8 @@ less than 7% (note "CI time").
 A run that halts on a time step too small now goes on from its last saved state (saved every 8 clock cycles)
 with a breakpoint that shortens the step that failed, and is repeated from the start at reltol 8.5e-4, then
 7e-4, then 5e-4 only when that does not clear the halt (note "Fast-mode stop at ff_cold"). None of the sixteen
-runs of 7d747c0 halted. In the CI run of commit 8ad4c32, before this, five runs were repeated from the start,
+runs of 7d747c0 halted; in that of 210a641 five did, seven times in all, and every one completed (the runs took
+1645 to 1972 s of CPU each). In the CI run of commit 8ad4c32, before this, five runs were repeated from the start,
 and in that of commit 6a97722 one ff_cold run halted three times, late in the run, and took that CI past its
 120-minute limit.
 
@@ -197,4 +207,6 @@ CI and far over the 60-minute aim: about 9 minutes for the set-up, the netlists,
 and the AC benches, 36 minutes for the first eight modulator runs, 47 for the second eight, and 20 for the 16
 offset samples and the bias runs that follow them. The CI run of commit 8ad4c32 had taken 97 minutes, and the
 landing CI of commit 166fc82 90 minutes, on the same bench before the saved states. The two waves of modulator
-runs set the CI time, and a slower hour of the machine moves it by a quarter (note "CI time").
+runs set the CI time, and a slower hour of the machine moves it by a quarter (note "CI time"). The `.ci/run` of
+commit 7f7d40a took 6545 s (109 minutes), and that of commit 210a641, which adds the decimator and flow benches
+(the flow takes about 8 minutes on one core at the end of the run), 5858 s (98 minutes).
