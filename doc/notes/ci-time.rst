@@ -109,7 +109,7 @@ capacitors as before, so a CI run on a given commit now simulates the same netli
 
 
 The clean-clone CI of commit 210a641, the first with the sorted capacitors and with the decimator and flow
-benches, passed in 5858 s (98 minutes). Five of its sixteen modulator runs halted, seven times in all, and each
+benches, passed in 5858 s (98 minutes). Five of its sixteen modulator runs halted, eight times in all, and each
 went on from a saved state or, before its first save, from the start at a tighter tolerance. Its figures equal
 those of 7f7d40a to the digits the README gives, but for ff_cold, whose worst bitstream error read 0.230 in place
 of 0.242% FS.

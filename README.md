@@ -197,7 +197,7 @@ less than 7% (note "CI time").
 A run that halts on a time step too small now goes on from its last saved state (saved every 8 clock cycles)
 with a breakpoint that shortens the step that failed, and is repeated from the start at reltol 8.5e-4, then
 7e-4, then 5e-4 only when that does not clear the halt (note "Fast-mode stop at ff_cold"). None of the sixteen
-runs of 7d747c0 halted; in that of 210a641 five did, seven times in all, and every one completed (the runs took
+runs of 7d747c0 halted; in that of 210a641 five did, eight times in all, and every one completed (the runs took
 1645 to 1972 s of CPU each). In the CI run of commit 8ad4c32, before this, five runs were repeated from the start,
 and in that of commit 6a97722 one ff_cold run halted three times, late in the run, and took that CI past its
 120-minute limit.
