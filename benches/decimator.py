@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Decimator bench: the bitstream cases through rtl/sinc3.sv in Icarus, word by word against the reference."""
-import os
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+from sdadc.bench import run_in_folder  # noqa: E402
 from sdadc.decimator import FLUSH, RATIO, read_case, sinc3  # noqa: E402
 
 RTL = ROOT / "rtl" / "sinc3.sv"
@@ -138,16 +137,7 @@ def run(folder):
 
 
 def main():
-    try:
-        if os.environ.get("SIGNOFF_DIR"):
-            run(Path(os.environ["SIGNOFF_DIR"]))
-        else:
-            with tempfile.TemporaryDirectory(prefix="decimator-") as folder:
-                run(Path(folder))
-    except (BenchFailure, subprocess.SubprocessError, OSError) as error:
-        print(f"decimator: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_in_folder(run, "decimator", (BenchFailure, subprocess.SubprocessError, OSError))
 
 
 if __name__ == "__main__":

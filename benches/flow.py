@@ -7,11 +7,14 @@ import shutil
 import signal
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from sdadc.bench import run_in_folder  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "sinc3"
@@ -224,16 +227,7 @@ def run(folder):
 
 
 def main():
-    try:
-        if os.environ.get("SIGNOFF_DIR"):
-            run(Path(os.environ["SIGNOFF_DIR"]))
-        else:
-            with tempfile.TemporaryDirectory(prefix="flow-") as folder:
-                run(Path(folder))
-    except (BenchFailure, subprocess.SubprocessError, OSError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_in_folder(run, "flow", (BenchFailure, subprocess.SubprocessError, OSError))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 from .waveform import read_wrdata
@@ -35,4 +36,18 @@ def post(figure, data_file, measure):
         return 1
 
     print(f"{figure} = {value:.6g}")
+    return 0
+
+
+def run_in_folder(run, name, failures):
+    """Call run(folder) in $SIGNOFF_DIR, or in a temporary folder outside the sign-off; return the exit code."""
+    try:
+        if os.environ.get("SIGNOFF_DIR"):
+            run(Path(os.environ["SIGNOFF_DIR"]))
+        else:
+            with tempfile.TemporaryDirectory(prefix=f"{name}-") as folder:
+                run(Path(folder))
+    except failures as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
     return 0
