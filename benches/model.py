@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+import math
+import resource
+import sys
+import time
+from dataclasses import asdict, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from sdadc import blocks  # noqa: E402
+from sdadc.bench import number, setting  # noqa: E402
+from sdadc.blocks import CLOCK_HZ, BlockError, Corner, Runner  # noqa: E402
+from sdadc.model import (  # noqa: E402
+    Circuit,
+    ModelError,
+    loop,
+    run,
+    sample_noise,
+    simulate_mismatch,
+)
+from sdadc.netlist import integ1_capacitors, integ2_capacitors  # noqa: E402
+from sdadc.spectrum import (  # noqa: E402
+    OSR,
+    POINTS,
+    inband_noise,
+    reached_by,
+    sndr_db,
+    tone,
+    worst,
+)
+
+MODES = {0: "fast", 1: "lp"}
+SEED = 20480
+DRAWS = 200
+TONE_BINS = (37, 83, 85)
+A1_AGREEMENT = 0.02  # netlist and transient a1 must agree this well
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def mismatch_sndr(draws_by_mode):
+    """SNDR that 190 of 200 draws reach, in the worse mode."""
+    return worst({mode: reached_by(values) for mode, values in draws_by_mode.items()})
+
+
+def mean(sides):
+    return float(np.mean(list(sides.values())))
+
+
+def by_side(values):
+    return "/".join(f"{values[side] * 1e15:.2f}" for side in ("p", "n"))
+
+
+def capacitors(netlist):
+    text = netlist.read_text()
+    integ2_text = (ROOT / "spice/integ2.spice").read_text() + text
+    first = integ1_capacitors(text)
+    second = integ2_capacitors(integ2_text)
+    return first, second, {
+        "cs1": mean(first.cs1), "ci1": mean(first.ci1), "cp1": mean(first.cp1),
+        "cs2": mean(second.cs2), "ci2": mean(second.ci2), "ca2": mean(second.ca2),
+        "cp2": mean(second.cp2)}
+
+
+def circuit_for_mode(runner, lp, fixed):
+    """Circuit of one mode from the block simulations."""
+    clock = CLOCK_HZ[lp]
+    gain1 = blocks.ota_gain(runner, "ota1", lp)
+    gain2 = blocks.ota_gain(runner, "ota2", lp)
+    noise1 = blocks.ota_noise(runner, "ota1", lp)
+    noise2 = blocks.ota_noise(runner, "ota2", lp)
+    decision = blocks.comparator(runner, lp)
+
+    # the transient's offset is taken less the finite-gain leak that the model applies itself
+    gains = Circuit(**fixed, ota1_gain_db=gain1, ota2_gain_db=gain2, clock=clock)
+    leak = 1.0 - float(loop(gains).leak1[0])
+    step = blocks.integ1_step(runner, lp, leak)
+
+    netlist_a1 = fixed["cs1"] / fixed["ci1"]
+    if abs(step["a1"] / netlist_a1 - 1) > A1_AGREEMENT:
+        raise BenchFailure(f"lp={lp}: integ1 transfers a1 = {step['a1']:.5f}, its capacitors "
+                           f"give {netlist_a1:.5f}")
+
+    # The model takes no negative hysteresis. One within the staircase's step is taken as zero
+    # and said so, and a wider one stops the bench.
+    hysteresis = decision["hysteresis"]
+    if hysteresis < 0:
+        if -hysteresis > decision["step"] * 1.5:
+            raise BenchFailure(f"lp={lp}: comparator hysteresis of {hysteresis:g} V is "
+                               f"negative beyond the resolution")
+        print(f"model: lp={lp}: comparator hysteresis of {hysteresis * 1e6:.0f} uV is within "
+              f"one step of the staircase and taken as zero", file=sys.stderr)
+        hysteresis = 0.0
+    circuit = replace(gains, ota1_slew=step["slew1"], ota2_slew=step["slew2"],
+                      ota1_tau=step["tau1"], ota2_tau=step["tau2"],
+                      ota1_thermal=noise1["thermal"], ota2_thermal=noise2["thermal"],
+                      ota1_flicker=noise1["flicker"], ota2_flicker=noise2["flicker"],
+                      phase=step["phase"], integ1_charge_gain=step["charge_gain"],
+                      integ1_offset=step["offset"],
+                      comparator_offset=decision["offset"], comparator_hysteresis=hysteresis)
+    return circuit, {"noise1": noise1, "noise2": noise2, "step": step, "decision": decision}
+
+
+def inband_powers(circuit):
+    """In-band powers in FS^2 at the modulator input, from the sampled variances."""
+    quiet = replace(circuit, ota1_thermal=0.0, ota2_thermal=0.0)
+    ktc = sample_noise(quiet)[0]
+    ota_thermal = sample_noise(circuit)[0] - ktc
+    band_low = 3 * circuit.clock / POINTS
+    band_high = circuit.clock / (2 * OSR)
+    flicker = circuit.ota1_flicker * math.log(band_high / band_low) / circuit.vref ** 2
+    return float(np.mean(ktc)) / OSR, float(np.mean(ota_thermal)) / OSR + flicker
+
+
+def report(lp, circuit, details):
+    name = MODES[lp]
+    # "name: value", so that the parameters are not taken for the bench's figures
+    lines = [f"model: {name} mode parameters (lp={lp}):"]
+    for key, value in asdict(circuit).items():
+        lines.append(f"  {key}: {value:.6g}")
+    step = details["step"]
+    lines.append(f"  (integ1 transient: a1 {step['a1']:.5f}, x1 step {step['step1']:.4g} V, "
+                 f"x2 step {step['step2']:.4g} V, {step['steps']} accepted steps)")
+    lines.append(f"  (gamma of the input pair from .noise: OTA1 {details['noise1']['gamma']:.3f}, "
+                 f"OTA2 {details['noise2']['gamma']:.3f}; from the operating point's sid: "
+                 f"{details['noise1']['gamma_op']:.3f}, {details['noise2']['gamma_op']:.3f})")
+    lines.append(f"  (comparator staircase step {details['decision']['step'] * 1e6:.0f} uV)")
+    print("\n".join(lines), file=sys.stderr)
+
+
+def run_bench():
+    folder = Path(setting("SIGNOFF_DIR")).resolve()
+    header = Path(setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchFailure(f"no file {path}")
+    corner = Corner(setting("SIGNOFF_CORNER"), header, netlist, number("SIGNOFF_VDD"),
+                    number("SIGNOFF_VREF"), number("SIGNOFF_TEMP"))
+    runner = Runner(folder, corner)
+    start = time.process_time()
+
+    first, second, fixed = capacitors(netlist)
+    print(f"model: capacitors in fF, p/n side: integ1 Cs1 {by_side(first.cs1)}, Ci1 "
+          f"{by_side(first.ci1)}, Cp1 {by_side(first.cp1)}, {first.dummies} dummies; integ2 Cs2 "
+          f"{by_side(second.cs2)}, Ci2 {by_side(second.ci2)}, Ca2 {by_side(second.ca2)}, Cp2 "
+          f"{by_side(second.cp2)}", file=sys.stderr)
+    fixed.update(temp=corner.temp, vref=corner.vref)
+
+    circuits = {}
+    details = {}
+    for lp in MODES:
+        circuits[lp], details[lp] = circuit_for_mode(runner, lp, fixed)
+        report(lp, circuits[lp], details[lp])
+
+    # loop runs
+    sine = {bin_: tone(bin_) for bin_ in TONE_BINS}
+    fast, slow = circuits[0], circuits[1]
+    figures = {
+        "sndr_fast_db": sndr_db(run(sine[37], fast, noise=True, seed=SEED)[0]),
+        "sndr_lp_db": sndr_db(run(sine[37], slow, noise=True, seed=SEED)[0]),
+        "sndr_fast_bin83_db": sndr_db(run(sine[83], fast, noise=True, seed=SEED)[0], 83),
+        "sndr_fast_bin85_db": sndr_db(run(sine[85], fast, noise=True, seed=SEED)[0], 85),
+    }
+    draws = {MODES[lp]: sndr_db(simulate_mismatch(sine[37], circuit, draws=DRAWS, seed=SEED,
+                                                  noise=True))
+             for lp, circuit in circuits.items()}
+    figures["mc_sndr_db"] = mismatch_sndr(draws)
+
+    quantization = float(inband_noise(run(sine[37], fast)[0]))
+    ktc, ota = inband_powers(fast)
+    figures["inband_quantization_fs2"] = quantization
+    figures["inband_ktc_fs2"] = ktc
+    figures["inband_ota_fs2"] = ota
+    figures["gamma_ota1"] = details[0]["noise1"]["gamma"]
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchFailure(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("model: noise is an estimate: OTA densities from .noise, sampled over 1/(4 tau), "
+          "kT/C from the capacitors. The in-band powers are FS^2 at the modulator input in fast "
+          "mode: kT/C and OTA1 (thermal and flicker) of integ1 alone, and quantization as the "
+          "noiseless in-band noise at bin 37", file=sys.stderr)
+    for name, seconds in runner.cpu.items():
+        print(f"model: {name} {seconds:.1f} s cpu", file=sys.stderr)
+    print(f"model: ngspice {children.ru_utime + children.ru_stime:.1f} s cpu in all, "
+          f"python {time.process_time() - start:.1f} s cpu", file=sys.stderr)
+
+
+def main():
+    try:
+        run_bench()
+    except (BenchFailure, BlockError, ModelError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
