@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "python"))
 from sdadc import (
     MEASURED_CYCLES,
     SETTLE_CYCLES,
-    bitstream,
     mean_error_pct,
     mean_power_mw,
     measured_window,
@@ -23,6 +22,10 @@ from sdadc import (
     rising_edges,
     setting,
 )
+from sdadc.blocks import BlockError, Corner, Runner, circuit_for_mode, loop_capacitors
+from sdadc.measure import captured_bits, model_gap_pct, register_disagreements
+from sdadc.model import ModelError
+from sdadc.model import run as run_model
 
 CLOCK_HZ = {0: 5.12e6, 1: 1.28e6}
 INPUT_CM = 0.6
@@ -50,8 +53,10 @@ ATTEMPTS = [(1e-4, 1e-3), (8.5e-5, 8.5e-4), (7e-5, 7e-4), (5e-5, 5e-4)]
 # ngspice's own errors, and snload's complaints about a saved state that does not fit the circuit
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|unable to read|but got -?\d+ for "
                      r"|size for vector", re.IGNORECASE)
-VECTORS = ["v(clk)", "v(bs)", "i(vvdd)", "i(vvref)"]
+VECTORS = ["v(clk)", "v(bs)", "v(dclk)", "v(bs_core)", "v(q)", "i(vvdd)", "i(vvref)"]
 BENCH_R = "bench_r"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BITSTREAM = "bitstream.txt"
 
 
 class BenchFailure(Exception):
@@ -70,7 +75,11 @@ def spice(value):
     return f"{value:.10g}"
 
 
-def deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop):
+def stdcell_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL
+
+
+def deck_text(corner, header, netlist, vdd, vref, vddd, dcin, lp, period, stop):
     high = period / 2 - 1e-9
     step = period / 100
     return f"""\
@@ -79,6 +88,8 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .include {netlist}
 .include {ROOT}/spice/integ2.spice
 .include {ROOT}/spice/sdm.spice
+.include {ROOT}/spice/ls_down.spice
+.include {stdcell_library()}
 
 * abstol=1e-10 is 100 pA against the bias core's 2.5 uA; at 10 pA more runs stopped on a time step
 * too small. The default sparse solver: ngspice reloads a saved state (snload) into a sparse
@@ -86,6 +97,10 @@ modulator bench {corner} dcin={dcin:g} lp={lp}
 .options abstol=1e-10
 
 xsdm vinp vinn vref clk lp bs vdd 0 sdm
+
+* core side: level shifter and the decimator's input flip-flop
+xls bs vddd bs_core 0 ls_down
+xflop q q_n dclk bs_core vddd vddd 0 sg13g2_dfrbp_1
 
 * bench edges
 * The switched summing nodes have no DC solution, so the run powers up from zero (uic).
@@ -101,6 +116,12 @@ vclk clk_source 0 pulse(0 {spice(vdd)} {spice(POWER_UP)} 1n 1n {spice(high)} {sp
 rclk clk_source clk {BENCH_R} r=50
 vlp lp_source 0 pwl(0 0 {spice(POWER_UP)} {spice(lp * vdd)})
 rlp lp_source lp {BENCH_R} r=1k
+
+* core supply and decimator clock, in phase with clk
+vvddd vddd_source 0 pwl(0 0 {spice(POWER_UP)} {spice(vddd)})
+rvddd vddd_source vddd {BENCH_R} r=10
+vdclk dclk_source 0 pulse(0 {spice(vddd)} {spice(POWER_UP)} 1n 1n {spice(high)} {spice(period)})
+rdclk dclk_source dclk {BENCH_R} r=50
 * The bench resistors have a model of their own, with no temperature coefficient, so that a
 * reloaded run can re-temper every device (see script_text).
 .model {BENCH_R} r
@@ -121,13 +142,22 @@ def checkpoint_times(period, stop):
     return times
 
 
-def guard(until, data):
+def saved_vectors(folder):
+    """The vectors that the deck in folder saves, which every segment writes."""
+    for line in (folder / DECK).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".save":
+            return words[1:]
+    raise BenchFailure(f"{folder / DECK} saves no vectors")
+
+
+def guard(until, data, vectors):
     # ngspice goes on with the script after a halt, so every leg checks that it reached its end
     return f"""\
 let tlast = time[length(time) - 1]
 if tlast < {spice(until)}
   echo modulator halted
-  wrdata {data} {" ".join(VECTORS)}
+  wrdata {data} {" ".join(vectors)}
   rusage all
   quit
 end
@@ -139,6 +169,7 @@ def script_text(folder, segment, start, attempt, times, stop, period, breakpoint
     with an extra stop at breakpoint (a time, or None)."""
     power_up, clocked = attempt
     data = folder / (SEGMENT.format(segment) + ".txt")
+    vectors = saved_vectors(folder)
     lines = ["set wr_singlescale", "set wr_vecnames"]
     if start is None:
         # Power-up runs at reltol=1e-4, because the bias start-up stopped at 1e-3. Once clocked,
@@ -146,7 +177,7 @@ def script_text(folder, segment, start, attempt, times, stop, period, breakpoint
         # within 0.2 mV after 40 cycles), so the 16 runs fit in CI.
         lines += [f"source {folder / DECK}", f"option reltol={power_up:g}",
                   f"stop when time > {spice(ACCURATE_UNTIL)}", "run", "delete all",
-                  guard(ACCURATE_UNTIL, data), f"option reltol={clocked:g}"]
+                  guard(ACCURATE_UNTIL, data, vectors), f"option reltol={clocked:g}"]
         first = 0
     else:
         # The saved state carries the tolerances of the run that saved it. snload tempers the
@@ -159,12 +190,12 @@ def script_text(folder, segment, start, attempt, times, stop, period, breakpoint
     if breakpoint is not None:
         events.append((breakpoint, None))
     for at, save in sorted(events):
-        lines += [f"stop when time > {spice(at)}", "resume", "delete all", guard(at, data)]
+        lines += [f"stop when time > {spice(at)}", "resume", "delete all", guard(at, data, vectors)]
         if save is not None:
             lines += [f"snsave {folder / SNAPSHOT.format(save)}",
                       f"echo modulator checkpoint {save}"]
-    lines += ["resume", guard(stop - period / 100, data),
-              f"wrdata {data} {' '.join(VECTORS)}", "rusage all", "quit"]
+    lines += ["resume", guard(stop - period / 100, data, vectors),
+              f"wrdata {data} {' '.join(vectors)}", "rusage all", "quit"]
     return "\n".join(lines) + "\n"
 
 
@@ -217,7 +248,7 @@ def log_figure(text, pattern, what):
 def last_step(folder, segment):
     """The last accepted point of a halted segment and the step that led to it, or None."""
     try:
-        time = read_wrdata(folder / (SEGMENT.format(segment) + ".txt"), VECTORS)["time"]
+        time = read_wrdata(folder / (SEGMENT.format(segment) + ".txt"), [])["time"]
     except (OSError, ValueError):
         return None
     earlier = time[time < time[-1]]
@@ -281,7 +312,9 @@ def simulate_attempt(folder, attempt, times, stop, period):
 
 def joined_wave(folder, chain):
     """The waveform of a chain of segments, each taken up to the first point of the next one."""
-    waves = [read_wrdata(folder / (SEGMENT.format(segment) + ".txt"), VECTORS) for segment, _ in chain]
+    vectors = saved_vectors(folder)
+    waves = [read_wrdata(folder / (SEGMENT.format(segment) + ".txt"), vectors)
+             for segment, _ in chain]
     parts = []
     for index, wave in enumerate(waves):
         keep = wave["time"] >= 0
@@ -291,6 +324,44 @@ def joined_wave(folder, chain):
     return {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
 
 
+def core_bits(wave, vddd):
+    """Bits that the decimator takes from bs_core at its capture edges.
+
+    The run fails unless the decimator's input flip-flop holds every one of them.
+    """
+    time = wave["time"]
+    bits = captured_bits(time, wave["v(dclk)"], wave["v(bs_core)"], vddd / 2)
+    wrong = register_disagreements(time, wave["v(dclk)"], wave["v(q)"], bits, vddd / 2)
+    if wrong:
+        raise BenchFailure(f"the decimator's input flip-flop disagrees with bs_core after "
+                           f"{wrong} of {len(bits)} capture edges")
+    return bits
+
+
+def write_bitstream(path, bits):
+    """The measured cycles' bits as the decimator takes them, one 0 or 1 a line."""
+    measured = bits[SETTLE_CYCLES:SETTLE_CYCLES + MEASURED_CYCLES]
+    if len(measured) != MEASURED_CYCLES:
+        raise BenchFailure(f"{len(measured)} measured bits, {MEASURED_CYCLES} expected")
+    path.write_text("".join("1\n" if bit > 0 else "0\n" for bit in measured))
+
+
+def model_bits(folder, corner, lp, dcin):
+    """Noiseless model bitstream from a zero state and the CPU time of each block run.
+
+    The circuit comes from block runs of this corner and mode, with the bench's own header
+    and netlist.
+    """
+    runner = Runner(folder / "model", corner)
+    _, _, fixed = loop_capacitors(corner.netlist)
+    fixed.update(temp=corner.temp, vref=corner.vref)
+    circuit, _, notes = circuit_for_mode(runner, lp, fixed, noise=False)
+    for note in notes:
+        print(f"modulator: model: {note}", file=sys.stderr)
+    inputs = np.full(SETTLE_CYCLES + MEASURED_CYCLES, dcin)
+    return run_model(inputs, circuit, noise=False)[0], runner.cpu
+
+
 def run():
     folder = Path(setting("SIGNOFF_DIR")).resolve()
     header = Path(setting("SIGNOFF_HEADER")).resolve()
@@ -298,12 +369,15 @@ def run():
     corner = setting("SIGNOFF_CORNER")
     vdd = number("SIGNOFF_VDD")
     vref = number("SIGNOFF_VREF")
+    vddd = number("SIGNOFF_VDDD")
+    temp = number("SIGNOFF_TEMP")
     dcin = number("SIGNOFF_DCIN")
     lp = number("SIGNOFF_LP")
     if lp not in CLOCK_HZ:
         raise BenchFailure(f"SIGNOFF_LP must be 0 or 1, not {lp:g}")
     lp = int(lp)
-    for path in (header, netlist, ROOT / "spice/integ2.spice", ROOT / "spice/sdm.spice"):
+    for path in (header, netlist, ROOT / "spice/integ2.spice", ROOT / "spice/sdm.spice",
+                 ROOT / "spice/ls_down.spice", stdcell_library()):
         if not path.is_file():
             raise BenchFailure(f"no file {path}")
 
@@ -313,9 +387,10 @@ def run():
     times = checkpoint_times(period, stop)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
-    (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, dcin, lp, period, stop))
+    (folder / DECK).write_text(deck_text(corner, header, netlist, vdd, vref, vddd, dcin, lp,
+                                         period, stop))
     for stale in folder.glob("*"):
-        if stale.name.startswith(("segment-", "snapshot-", "stopped-")):
+        if stale.name.startswith(("segment-", "snapshot-", "stopped-")) or stale.name == BITSTREAM:
             stale.unlink()
     for path, attempt in enumerate(ATTEMPTS, start=1):
         try:
@@ -336,32 +411,45 @@ def run():
                   f"run again from the start {describe(ATTEMPTS[path])}", file=sys.stderr)
     for stale in folder.glob("snapshot-*.bin"):
         stale.unlink()
+    # ngspice's counts carry over a reload, so the last segment's are those of the whole chain
+    accepted = log_figure(log, r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    loop_cpu = children.ru_utime + children.ru_stime
 
+    # transistor bitstream, as the decimator takes it
     wave = joined_wave(folder, chain)
     time = wave["time"]
     if time[-1] < stop - period / 100:
         raise BenchFailure(f"transient stopped at {time[-1]:g} s of {stop:g} s")
-    rises = rising_edges(time, wave["v(clk)"], vdd / 2)
-    bits = bitstream(time, wave["v(bs)"], rises, vdd)
+    bits = core_bits(wave, vddd)
+    write_bitstream(folder / BITSTREAM, bits)
     error = mean_error_pct(bits, dcin)
+    rises = rising_edges(time, wave["v(clk)"], vdd / 2)
     start, end = measured_window(rises)
     power = mean_power_mw(time, [(vdd, wave["i(vvdd)"]), (vref, wave["i(vvref)"])], start, end)
 
-    # ngspice's counts carry over a reload, so the last segment's are those of the whole chain
-    accepted = log_figure(log, r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # model at the same corner, mode and input
+    site = Corner(corner, header, netlist, vdd, vref, temp)
+    model, block_cpu = model_bits(folder, site, lp, dcin)
+    gap = model_gap_pct(bits, model)
 
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
+    print(f"model_gap_pct = {gap:.6g}")
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
-          f"{cpu:.1f} s cpu for all ngspice runs, {len(chain)} segment(s) in the run used "
-          f"{describe(attempt)}", file=sys.stderr)
+          f"{loop_cpu:.1f} s cpu for the modulator's ngspice runs, {len(chain)} segment(s) in "
+          f"the run used {describe(attempt)}", file=sys.stderr)
+    print(f"modulator: the model's own mean error is {mean_error_pct(model, dcin):.4g}% FS",
+          file=sys.stderr)
+    print(f"modulator: the model's block runs took {sum(block_cpu.values()):.1f} s cpu ("
+          + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in block_cpu.items()) + ")",
+          file=sys.stderr)
 
 
 def main():
     try:
         run()
-    except (BenchFailure, OSError, ValueError) as error:
+    except (BenchFailure, BlockError, ModelError, OSError, ValueError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1
     return 0

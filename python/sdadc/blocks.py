@@ -5,11 +5,13 @@ import os
 import re
 import resource
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
+from .model import Circuit, loop
+from .netlist import integ1_capacitors, integ2_capacitors
 from .waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -568,3 +570,75 @@ def integ1_figures(wave, vdd, vref, leak, step_start, period):
             "phase": phase,
             "slew1": ota1["slew"], "tau1": ota1["tau"], "step1": ota1["step"],
             "slew2": ota2["slew"], "tau2": ota2["tau"], "step2": ota2["step"]}
+
+
+# Model circuit from the block runs
+
+A1_AGREEMENT = 0.02  # netlist and transient a1 must agree this well
+
+
+def mean_of_sides(sides):
+    return float(np.mean(list(sides.values())))
+
+
+def loop_capacitors(netlist):
+    """Capacitors of both integrators read from a netlist, with integ2 from spice/integ2.spice.
+
+    Returns what the reader found for integ1 and integ2, and the means of the two sides as
+    Circuit fields.
+    """
+    text = Path(netlist).read_text()
+    integ2_text = (ROOT / "spice/integ2.spice").read_text() + text
+    first = integ1_capacitors(text)
+    second = integ2_capacitors(integ2_text)
+    fixed = {"cs1": mean_of_sides(first.cs1), "ci1": mean_of_sides(first.ci1),
+             "cp1": mean_of_sides(first.cp1), "cs2": mean_of_sides(second.cs2),
+             "ci2": mean_of_sides(second.ci2), "ca2": mean_of_sides(second.ca2),
+             "cp2": mean_of_sides(second.cp2)}
+    return first, second, fixed
+
+
+def circuit_for_mode(runner, lp, fixed, noise=True):
+    """Model circuit of one mode from OTA gains, the comparator staircase and the integ1 step.
+
+    fixed holds the capacitors, temp and vref. Without noise the two .noise runs are skipped
+    and the circuit has no OTA noise. Returns the circuit, the block figures and the notes
+    for the log.
+    """
+    gain1 = ota_gain(runner, "ota1", lp)
+    gain2 = ota_gain(runner, "ota2", lp)
+    noise1 = ota_noise(runner, "ota1", lp) if noise else None
+    noise2 = ota_noise(runner, "ota2", lp) if noise else None
+    decision = comparator(runner, lp)
+
+    # the transient's offset is taken less the finite-gain leak that the model applies itself
+    gains = Circuit(**fixed, ota1_gain_db=gain1, ota2_gain_db=gain2, clock=CLOCK_HZ[lp])
+    leak = 1.0 - float(loop(gains).leak1[0])
+    step = integ1_step(runner, lp, leak)
+
+    netlist_a1 = fixed["cs1"] / fixed["ci1"]
+    if abs(step["a1"] / netlist_a1 - 1) > A1_AGREEMENT:
+        raise BlockError(f"lp={lp}: integ1 transfers a1 = {step['a1']:.5f}, its capacitors "
+                         f"give {netlist_a1:.5f}")
+
+    # The model takes no negative hysteresis. One within the staircase's step is taken as
+    # zero and noted, and a wider one is an error.
+    notes = []
+    hysteresis = decision["hysteresis"]
+    if hysteresis < 0:
+        if -hysteresis > decision["step"] * 1.5:
+            raise BlockError(f"lp={lp}: comparator hysteresis of {hysteresis:g} V is negative "
+                             f"beyond the resolution")
+        notes.append(f"lp={lp}: comparator hysteresis of {hysteresis * 1e6:.0f} uV is within "
+                     f"one step of the staircase and taken as zero")
+        hysteresis = 0.0
+
+    circuit = replace(gains, ota1_slew=step["slew1"], ota2_slew=step["slew2"],
+                      ota1_tau=step["tau1"], ota2_tau=step["tau2"], phase=step["phase"],
+                      integ1_charge_gain=step["charge_gain"], integ1_offset=step["offset"],
+                      comparator_offset=decision["offset"], comparator_hysteresis=hysteresis)
+    if noise:
+        circuit = replace(circuit, ota1_thermal=noise1["thermal"], ota2_thermal=noise2["thermal"],
+                          ota1_flicker=noise1["flicker"], ota2_flicker=noise2["flicker"])
+    details = {"noise1": noise1, "noise2": noise2, "step": step, "decision": decision}
+    return circuit, details, notes

@@ -64,6 +64,40 @@ def mean_error_pct(bits, dcin):
     return abs(weighted_mean(bits) - dcin) * 100
 
 
+def model_gap_pct(bits, model_bits):
+    """Magnitude of the difference of two weighted bitstream means, in % FS."""
+    return abs(weighted_mean(bits) - weighted_mean(model_bits)) * 100
+
+
+def captured_bits(time, clock, data, level):
+    """One bit per rising clock edge after the first, +1 or -1: data at the edge against level.
+
+    This is what a register clocked by clock takes from data. The first edge comes before the
+    first decision, so it is left out, as in bitstream.
+    """
+    rises = rising_edges(time, clock, level)
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} capture edges, no whole cycle")
+    return np.where(np.interp(rises[1:], time, data) > level, 1, -1)
+
+
+def register_disagreements(time, clock, q, bits, level):
+    """Edges after which the register's output q differs from the bits it should have taken.
+
+    The capture edges are those of captured_bits, and q is read half a clock period after each.
+    """
+    rises = rising_edges(time, clock, level)
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} capture edges, no whole cycle")
+    when = rises[1:] + 0.5 * float(np.median(np.diff(rises)))
+    if len(when) != len(bits):
+        raise MeasureError(f"{len(bits)} bits for {len(when)} capture edges")
+    if when[-1] > time[-1]:
+        raise MeasureError("the record ends before the register output after the last edge")
+    held = np.where(np.interp(when, time, q) > level, 1, -1)
+    return int(np.count_nonzero(held != np.asarray(bits)))
+
+
 def measured_window(rises):
     """Start and end of the 256 measured cycles."""
     last = SETTLE_CYCLES + MEASURED_CYCLES
