@@ -98,6 +98,12 @@ build/crossings/%.log:
 	@status=0; signoff sim $(CROSSINGS) $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) -j 2 \
 	  --out build/signoff/crossings/$* > $@.part 2>&1 || status=$$?; mv $@.part $@; exit $$status
 
+# datasheet plots from run folders: make plots RUN="/tmp/model-tt /tmp/settle-tt"
+.PHONY: plots
+plots: venv
+	@test -n "$(RUN)" || { echo "plots: give RUN=<folder of a signoff sim or signoff run>"; exit 1; }
+	$(VENV)/bin/python doc/plots.py --corner $(CORNER) $(RUN)
+
 clean:
 	rm -rf build
 

@@ -37,6 +37,7 @@ MODES = {0: "fast", 1: "lp"}
 SEED = 20480
 DRAWS = 200
 TONE_BINS = (37, 83, 85)
+SWEEP_DBFS = (-80, -60, -40, -20, -10, -6, -3, -1, 0)
 A1_AGREEMENT = 0.02  # netlist and transient a1 must agree this well
 
 
@@ -107,6 +108,43 @@ def circuit_for_mode(runner, lp, fixed):
     return circuit, {"noise1": noise1, "noise2": noise2, "step": step, "decision": decision}
 
 
+def inband_spectrum(bits):
+    """Hann-windowed spectrum of the band in dBFS, a full-scale sine reading 0 dBFS in its peak bin."""
+    points = bits.size
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    spectrum = np.fft.rfft(bits * window)[:points // (2 * OSR)]
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(spectrum) / (window.sum() / 2))
+
+
+def level_sweep(circuit, levels, known):
+    """SNDR at bin 37 for each input level, noise on, reusing the runs already made."""
+    values = []
+    for level in levels:
+        if level in known:
+            values.append(known[level])
+            continue
+        bits = run(tone(37, level), circuit, noise=True, seed=SEED)[0]
+        values.append(sndr_db(bits))
+    return np.array(values, dtype=float)
+
+
+def save_plot_data(folder, circuits, bits, draws):
+    """Spectra, level sweeps and mismatch draws for the datasheet plots."""
+    bins = np.arange(POINTS // (2 * OSR))
+    np.savez(folder / "spectrum.npz", bins=bins, points=POINTS, level_dbfs=-3.0, signal_bin=37,
+             clock_fast=circuits[0].clock, clock_lp=circuits[1].clock,
+             fast=inband_spectrum(bits[0]), lp=inband_spectrum(bits[1]))
+
+    known = {lp: {-3: float(sndr_db(bits[lp]))} for lp in MODES}
+    levels = np.array(SWEEP_DBFS, dtype=float)
+    np.savez(folder / "sweep.npz", level_dbfs=levels, signal_bin=37, points=POINTS,
+             **{MODES[lp]: level_sweep(circuits[lp], SWEEP_DBFS, known[lp]) for lp in MODES})
+
+    np.savez(folder / "mismatch.npz", **{mode: np.asarray(values, dtype=float)
+                                         for mode, values in draws.items()})
+
+
 def inband_powers(circuit):
     """In-band powers in FS^2 at the modulator input, from the sampled variances."""
     quiet = replace(circuit, ota1_thermal=0.0, ota2_thermal=0.0)
@@ -162,9 +200,11 @@ def run_bench():
     # loop runs
     sine = {bin_: tone(bin_) for bin_ in TONE_BINS}
     fast, slow = circuits[0], circuits[1]
+    bits = {0: run(sine[37], fast, noise=True, seed=SEED)[0],
+            1: run(sine[37], slow, noise=True, seed=SEED)[0]}
     figures = {
-        "sndr_fast_db": sndr_db(run(sine[37], fast, noise=True, seed=SEED)[0]),
-        "sndr_lp_db": sndr_db(run(sine[37], slow, noise=True, seed=SEED)[0]),
+        "sndr_fast_db": sndr_db(bits[0]),
+        "sndr_lp_db": sndr_db(bits[1]),
         "sndr_fast_bin83_db": sndr_db(run(sine[83], fast, noise=True, seed=SEED)[0], 83),
         "sndr_fast_bin85_db": sndr_db(run(sine[85], fast, noise=True, seed=SEED)[0], 85),
     }
@@ -184,6 +224,11 @@ def run_bench():
         if not math.isfinite(value):
             raise BenchFailure(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+
+    plotting = time.process_time()
+    save_plot_data(folder, circuits, bits, draws)
+    print(f"model: plot data in spectrum.npz, sweep.npz and mismatch.npz, "
+          f"{time.process_time() - plotting:.1f} s cpu", file=sys.stderr)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("model: noise is an estimate: OTA densities from .noise, sampled over 1/(4 tau), "
