@@ -11,18 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from sdadc import blocks  # noqa: E402
 from sdadc.bench import number, setting  # noqa: E402
-from sdadc.blocks import CLOCK_HZ, BlockError, Corner, Runner  # noqa: E402
-from sdadc.model import (  # noqa: E402
-    Circuit,
-    ModelError,
-    loop,
-    run,
-    sample_noise,
-    simulate_mismatch,
-)
-from sdadc.netlist import integ1_capacitors, integ2_capacitors  # noqa: E402
+from sdadc.blocks import BlockError, Corner, Runner, circuit_for_mode, loop_capacitors  # noqa: E402
+from sdadc.model import ModelError, run, sample_noise, simulate_mismatch  # noqa: E402
 from sdadc.spectrum import (  # noqa: E402
     OSR,
     POINTS,
@@ -38,7 +29,6 @@ SEED = 20480
 DRAWS = 200
 TONE_BINS = (37, 83, 85)
 SWEEP_DBFS = (-80, -60, -40, -20, -10, -6, -3, -1, 0)
-A1_AGREEMENT = 0.02  # netlist and transient a1 must agree this well
 
 
 class BenchFailure(Exception):
@@ -50,62 +40,8 @@ def mismatch_sndr(draws_by_mode):
     return worst({mode: reached_by(values) for mode, values in draws_by_mode.items()})
 
 
-def mean(sides):
-    return float(np.mean(list(sides.values())))
-
-
 def by_side(values):
     return "/".join(f"{values[side] * 1e15:.2f}" for side in ("p", "n"))
-
-
-def capacitors(netlist):
-    text = netlist.read_text()
-    integ2_text = (ROOT / "spice/integ2.spice").read_text() + text
-    first = integ1_capacitors(text)
-    second = integ2_capacitors(integ2_text)
-    return first, second, {
-        "cs1": mean(first.cs1), "ci1": mean(first.ci1), "cp1": mean(first.cp1),
-        "cs2": mean(second.cs2), "ci2": mean(second.ci2), "ca2": mean(second.ca2),
-        "cp2": mean(second.cp2)}
-
-
-def circuit_for_mode(runner, lp, fixed):
-    """Circuit of one mode from the block simulations."""
-    clock = CLOCK_HZ[lp]
-    gain1 = blocks.ota_gain(runner, "ota1", lp)
-    gain2 = blocks.ota_gain(runner, "ota2", lp)
-    noise1 = blocks.ota_noise(runner, "ota1", lp)
-    noise2 = blocks.ota_noise(runner, "ota2", lp)
-    decision = blocks.comparator(runner, lp)
-
-    # the transient's offset is taken less the finite-gain leak that the model applies itself
-    gains = Circuit(**fixed, ota1_gain_db=gain1, ota2_gain_db=gain2, clock=clock)
-    leak = 1.0 - float(loop(gains).leak1[0])
-    step = blocks.integ1_step(runner, lp, leak)
-
-    netlist_a1 = fixed["cs1"] / fixed["ci1"]
-    if abs(step["a1"] / netlist_a1 - 1) > A1_AGREEMENT:
-        raise BenchFailure(f"lp={lp}: integ1 transfers a1 = {step['a1']:.5f}, its capacitors "
-                           f"give {netlist_a1:.5f}")
-
-    # The model takes no negative hysteresis. One within the staircase's step is taken as zero
-    # and said so, and a wider one stops the bench.
-    hysteresis = decision["hysteresis"]
-    if hysteresis < 0:
-        if -hysteresis > decision["step"] * 1.5:
-            raise BenchFailure(f"lp={lp}: comparator hysteresis of {hysteresis:g} V is "
-                               f"negative beyond the resolution")
-        print(f"model: lp={lp}: comparator hysteresis of {hysteresis * 1e6:.0f} uV is within "
-              f"one step of the staircase and taken as zero", file=sys.stderr)
-        hysteresis = 0.0
-    circuit = replace(gains, ota1_slew=step["slew1"], ota2_slew=step["slew2"],
-                      ota1_tau=step["tau1"], ota2_tau=step["tau2"],
-                      ota1_thermal=noise1["thermal"], ota2_thermal=noise2["thermal"],
-                      ota1_flicker=noise1["flicker"], ota2_flicker=noise2["flicker"],
-                      phase=step["phase"], integ1_charge_gain=step["charge_gain"],
-                      integ1_offset=step["offset"],
-                      comparator_offset=decision["offset"], comparator_hysteresis=hysteresis)
-    return circuit, {"noise1": noise1, "noise2": noise2, "step": step, "decision": decision}
 
 
 def inband_spectrum(bits):
@@ -118,15 +54,18 @@ def inband_spectrum(bits):
 
 
 def level_sweep(circuit, levels, known):
-    """SNDR at bin 37 for each input level, noise on, reusing the runs already made."""
-    values = []
-    for level in levels:
-        if level in known:
-            values.append(known[level])
-            continue
-        bits = run(tone(37, level), circuit, noise=True, seed=SEED)[0]
-        values.append(sndr_db(bits))
-    return np.array(values, dtype=float)
+    """SNDR at bin 37 for each input level, noise on, reusing the runs already made.
+
+    The levels not yet run go through the loop together, one circuit a level, so their noise
+    draws differ from those of a run of one level alone.
+    """
+    missing = [level for level in levels if level not in known]
+    values = dict(known)
+    if missing:
+        records = np.array([tone(37, level) for level in missing])
+        bits = run(records, circuit, noise=True, seed=SEED)
+        values.update(zip(missing, sndr_db(bits)))
+    return np.array([values[level] for level in levels], dtype=float)
 
 
 def save_plot_data(folder, circuits, bits, draws):
@@ -184,17 +123,19 @@ def run_bench():
     runner = Runner(folder, corner)
     start = time.process_time()
 
-    first, second, fixed = capacitors(netlist)
+    first, second, fixed = loop_capacitors(netlist)
     print(f"model: capacitors in fF, p/n side: integ1 Cs1 {by_side(first.cs1)}, Ci1 "
           f"{by_side(first.ci1)}, Cp1 {by_side(first.cp1)}, {first.dummies} dummies; integ2 Cs2 "
           f"{by_side(second.cs2)}, Ci2 {by_side(second.ci2)}, Ca2 {by_side(second.ca2)}, Cp2 "
-          f"{by_side(second.cp2)}", file=sys.stderr)
+          f"{by_side(second.cp2)}; units a side {first.units | second.units}", file=sys.stderr)
     fixed.update(temp=corner.temp, vref=corner.vref)
 
     circuits = {}
     details = {}
     for lp in MODES:
-        circuits[lp], details[lp] = circuit_for_mode(runner, lp, fixed)
+        circuits[lp], details[lp], notes = circuit_for_mode(runner, lp, fixed)
+        for note in notes:
+            print(f"model: {note}", file=sys.stderr)
         report(lp, circuits[lp], details[lp])
 
     # loop runs

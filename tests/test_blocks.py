@@ -388,6 +388,10 @@ def test_decisions():
     middle = 2e-6 + (np.arange(8) + 0.75) * period
     assert list(np.interp(middle, time, level)) == [3.3, 0, 3.3, 0, 3.3, 0, 0, 0]
     assert np.interp(2e-6 + 0.5e-9, time, level) == 0
+    # every change in the middle of p1, well after p2 of the cycle before has ended
+    changes = time[1::2]
+    phase = (changes - 2e-6) / period % 1
+    assert np.all((phase > 0.2) & (phase < 0.3))
 
 
 def test_cycles_fail_on_overlap():

@@ -294,6 +294,29 @@ def test_garbled_run_fails(sine):
         run(sine[:64], {"ota1_gain_db": 66})
 
 
+def test_one_record_a_circuit(sine):
+    circuit = Circuit(ota1_gain_db=60, ota1_tau=5e-9, ota1_slew=5e7, phase=90e-9)
+    levels = np.array([0.1, 0.5, -0.3])[:, None] * sine[:2048]
+    together = run(levels, circuit)
+    assert together.shape == (3, 2048)
+    for row, record in zip(together, levels):
+        assert np.array_equal(row, run(record, circuit)[0])
+    with pytest.raises(ModelError):
+        run(levels, circuit, capacitors=draw_capacitors(circuit, 4, seed=2))
+
+
+def test_draws_follow_the_unit_counts():
+    from sdadc.model import UNIT, UNIT_SIGMA
+    for count in (2, 8):
+        circuit = Circuit(cs2=count * UNIT, cs2_units=count)
+        drawn = draw_capacitors(circuit, 4000, seed=3)["cs2"] / (count * UNIT)
+        assert np.std(drawn) == pytest.approx(UNIT_SIGMA / math.sqrt(count), rel=0.1)
+    with pytest.raises(ModelError):
+        Circuit(cs2_units=2.5)
+    with pytest.raises(ModelError):
+        Circuit(ci1_units=0)
+
+
 def test_garbled_capacitors_fail(sine):
     drawn = draw_capacitors(Circuit(), 4, seed=1)
     missing = {name: value for name, value in drawn.items() if name != "ca2"}

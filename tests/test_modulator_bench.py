@@ -194,7 +194,7 @@ def test_deck_without_saved_vectors_fails(tmp_path):
 FIXED = {"cs1": 0.6e-12, "ci1": 2.4e-12, "cs2": 0.3e-12, "ci2": 0.6e-12, "ca2": 0.15e-12,
          "cp1": 0.2e-12, "cp2": 0.02e-12, "temp": 27.0, "vref": 1.2}
 STEP = {"a1": 0.25, "offset": 1e-4, "charge_gain": 0.998, "phase": 93e-9, "slew1": 9e7,
-        "slew2": 1.1e8, "tau1": 3.6e-9, "tau2": 4.8e-9}
+        "slew2": 1.1e8, "tau1": 3.6e-9, "tau2": 4.8e-9, "halts": []}
 
 
 @pytest.fixture
@@ -276,9 +276,11 @@ def test_loop_capacitors_known_answer():
     _, _, fixed = loop_capacitors(ROOT / "tests" / "cases" / "model" / "integ1_schematic.spice")
     expected = {"cs1": 4 * UNIT, "ci1": 16 * UNIT, "cp1": 27.5e-15, "cs2": 2 * UNIT,
                 "ci2": 4 * UNIT, "ca2": UNIT, "cp2": 20e-15}
-    assert fixed.keys() == expected.keys()
+    units = {"cs1_units": 4, "ci1_units": 16, "cs2_units": 2, "ci2_units": 4, "ca2_units": 1}
+    assert fixed.keys() == expected.keys() | units.keys()
     for name, value in expected.items():
         assert fixed[name] == pytest.approx(value, rel=1e-9), name
+    assert {name: fixed[name] for name in units} == units
 
 
 # Settings

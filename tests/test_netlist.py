@@ -76,7 +76,7 @@ def test_extracted_integ1():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("integ1_cs1_short.spice", "3 units, 4 expected"),
+    ("integ1_cs1_short.spice", "3 units on side p, 4 units on side n"),
     ("integ1_stray_unit.spice", "no loop capacitor"),
     ("integ1_no_value.spice", "cannot read"),
     ("integ1_no_switch.spice", "p2 switches"),
@@ -110,6 +110,19 @@ def test_schematic_integ2():
     assert found.cp2["n"] == pytest.approx(15 * FF, rel=1e-9)
     assert found.summing == {"p": "sump", "n": "sumn"}
     assert found.sense == "cmc"
+    assert found.units == {"cs2": 2, "ca2": 1, "ci2": 4}
+
+
+def test_integ2_unit_counts_follow_the_netlist():
+    """A symmetric change of a capacitor's units is read as drawn and reaches the model."""
+    text = case("integ2_schematic.spice")
+    anchor = "xcs2n0 sn in cap_cmim w=10u l=10u\n"
+    assert anchor in text
+    extra = "xcs2p9 sp ip cap_cmim w=10u l=10u\nxcs2n9 sn in cap_cmim w=10u l=10u\n"
+    found = integ2_capacitors(text.replace(anchor, anchor + extra))
+    assert found.units["cs2"] == 3
+    for side in "pn":
+        assert found.cs2[side] == pytest.approx(3 * UNIT, rel=1e-9)
 
 
 def test_integ2_roles_need_their_switches():

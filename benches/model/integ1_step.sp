@@ -27,9 +27,12 @@ rclk clks clk 50
 vv vs 0 pwl(@DECISIONS@)
 rv vs v 1k
 
-* input at its common mode, then +FS from the p2 before the step cycle
-vinps vinps 0 pwl(0 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 1.2)
-vinns vinns 0 pwl(0 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 0)
+* input at -FS/2 for the first clocked cycle, so that x1, which the DAC at -vref in the held p2
+* of power-up leaves at +a1 vref, then alternates about zero (+-a1 vref / 2) as in the running
+* loop; at its common mode after; +FS from the p2 before the step cycle
+.param tcentre={tclock+0.75*tclk}
+vinps vinps 0 pwl(0 0.3 {tcentre} 0.3 {tcentre+1n} 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 1.2)
+vinns vinns 0 pwl(0 0.9 {tcentre} 0.9 {tcentre+1n} 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 0)
 rinp vinps vinp 1k
 rinn vinns vinn 1k
 

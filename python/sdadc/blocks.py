@@ -27,6 +27,7 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 FAILURE = re.compile(r"error:|\berror\b|^\s*fatal|simulation\(s\) aborted|timestep too small"
                      r"|singular matrix|no convergence|can't find|unknown parameter"
                      r"|could not find|not found", re.IGNORECASE)
+HALT = re.compile(r"timestep too small", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 DONE = "block done"
 MARKER = re.compile(r"@[A-Z0-9_]+@")
@@ -43,6 +44,10 @@ RAMP_CYCLES = 50  # clock cycles each way
 
 class BlockError(ValueError):
     pass
+
+
+class StepHalt(BlockError):
+    """ngspice stopped a transient on a time step too small."""
 
 
 @dataclass(frozen=True)
@@ -109,7 +114,8 @@ class Runner:
             raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
         for line in text.splitlines():
             if FAILURE.search(line):
-                raise BlockError(f"{name}: ngspice: {line.strip()}, see {log_path}")
+                kind = StepHalt if HALT.search(line) else BlockError
+                raise kind(f"{name}: ngspice: {line.strip()}, see {log_path}")
         if not any(line.strip() == DONE for line in text.splitlines()):
             raise BlockError(f"{name}: the deck did not reach its end, see {log_path}")
         return folder, text
@@ -449,6 +455,10 @@ class Schedule:
 
 
 STEP_SCHEDULE = Schedule(clocked=1e-3, steps_per_cycle=100, warm_cycles=12)
+# The SG13G2 transistors sometimes stop a transient on a time step too small (at ff_cold in
+# low-power mode, 3.2 us in). The step run is then repeated with the clocked cycles at these
+# tighter tolerances, as the modulator bench does.
+STEP_RETRIES = (8.5e-4, 7e-4, 5e-4)
 
 
 def header_reltol(header):
@@ -489,15 +499,21 @@ def dense_text(start, stop, spacing):
     return " ".join(f"{time:.10g} {value:g}" for time, value in zip(times, values))
 
 
-def decision_text(clock_start, period, step_cycle, vdd, delay=5e-9, edge=1e-9):
-    """PWL points of the DAC decision: high in even cycles and low in odd ones, each set delay
-    after p1 rises, then low from the step cycle on."""
+def decision_text(clock_start, period, step_cycle, vdd, edge=1e-9):
+    """PWL points of the DAC decision: high in even cycles and low in odd ones, then low from the
+    step cycle on.
+
+    Each change comes a quarter period after the clock rises, in the middle of p1, as the
+    comparator's does after it latches at p1's rise. It must not come earlier: at ss_hot p2 and
+    p2d end some 7 ns after the clock's edge, and a change while p2d is still high switches
+    the DAC inside the integrating phase.
+    """
     points = [(0.0, 0.0)]
     for cycle in range(step_cycle + 1):
         level = vdd if cycle % 2 == 0 and cycle < step_cycle else 0.0
         if level == points[-1][1]:
             continue
-        change = clock_start + cycle * period + delay
+        change = clock_start + (cycle + 0.25) * period
         points += [(change, points[-1][1]), (change + edge, level)]
     return " ".join(f"{time:.10g} {value:.6g}" for time, value in points)
 
@@ -525,13 +541,25 @@ def integ1_step(runner, lp, leak, schedule=STEP_SCHEDULE):
                                        step_start + 2 * period + DENSE_MARGIN, period / DENSE),
                    "DENSE_STEP": f"{period / DENSE:.3g}"})
     name = f"integ1_step_lp{lp}"
-    folder, log = runner.run(name, fill("integ1_step.sp", values))
+    retries = [tolerance for tolerance in STEP_RETRIES if tolerance < schedule.clocked]
+    halts = []
+    while True:
+        try:
+            folder, log = runner.run(name, fill("integ1_step.sp", values))
+            break
+        except StepHalt as halt:
+            if not retries:
+                raise
+            halts.append(f"{halt} at clocked reltol {values['RELTOL_CLOCKED']}")
+            values["RELTOL_CLOCKED"] = f"{retries.pop(0):g}"
+            name = f"integ1_step_lp{lp}_reltol{values['RELTOL_CLOCKED']}"
     wave = read_wrdata(folder / "step.txt", ["p1", "p2", "x1", "x2", "dac", "u"])
     result = integ1_figures(wave, corner.vdd, corner.vref, leak, step_start, period)
     accepted = ACCEPTED.findall(log)
     if len(accepted) != 1:
         raise BlockError(f"{name}: {len(accepted)} counts of accepted time points in the log")
     result["steps"] = int(accepted[0])
+    result["halts"] = halts
     return result
 
 
@@ -595,6 +623,7 @@ def loop_capacitors(netlist):
              "cp1": mean_of_sides(first.cp1), "cs2": mean_of_sides(second.cs2),
              "ci2": mean_of_sides(second.ci2), "ca2": mean_of_sides(second.ca2),
              "cp2": mean_of_sides(second.cp2)}
+    fixed.update({f"{name}_units": count for name, count in {**first.units, **second.units}.items()})
     return first, second, fixed
 
 
@@ -623,7 +652,7 @@ def circuit_for_mode(runner, lp, fixed, noise=True):
 
     # The model takes no negative hysteresis. One within the staircase's step is taken as
     # zero and noted, and a wider one is an error.
-    notes = []
+    notes = [f"lp={lp}: {halt}; run again" for halt in step["halts"]]
     hysteresis = decision["hysteresis"]
     if hysteresis < 0:
         if -hysteresis > decision["step"] * 1.5:

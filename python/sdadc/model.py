@@ -44,6 +44,12 @@ class Circuit:
     ca2: float = UNITS["ca2"] * UNIT
     cp1: float = 0.0  # F, integ1 summing node to ground, one side
     cp2: float = 0.0  # F, integ2 summing node to ground, one side
+    # unit capacitors in each, one side; the mismatch draws take every unit on its own
+    cs1_units: int = UNITS["cs1"]
+    ci1_units: int = UNITS["ci1"]
+    cs2_units: int = UNITS["cs2"]
+    ci2_units: int = UNITS["ci2"]
+    ca2_units: int = UNITS["ca2"]
 
     # OTAs
     ota1_gain_db: float = math.inf  # dB, DC
@@ -93,6 +99,10 @@ class Circuit:
         for name in not_negative:
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} = {getattr(self, name)!r} must not be negative")
+        for name in UNITS:
+            count = getattr(self, f"{name}_units")
+            if count != int(count) or count < 1:
+                raise ModelError(f"{name}_units = {count!r} is not a whole number of units")
         if self.temp <= -KELVIN:
             raise ModelError(f"temp = {self.temp!r} degC is below absolute zero")
         if self.phase > 0.5 / self.clock:
@@ -123,7 +133,8 @@ def draw_capacitors(circuit, draws, seed=SEED):
         raise ModelError(f"{draws} mismatch draws")
     rng = np.random.default_rng(seed)
     drawn = {}
-    for name, count in UNITS.items():
+    for name in UNITS:
+        count = int(getattr(circuit, f"{name}_units"))
         unit = getattr(circuit, name) / count
         spread = rng.standard_normal((2, draws, count)).sum(axis=-1)
         drawn[name] = unit * (count + UNIT_SIGMA * spread)
@@ -240,32 +251,37 @@ def settle(move, tau, slew, phase):
 # Loop
 
 def _input(u):
+    """Input records as (samples, records): one record for every circuit, or one a circuit."""
     u = np.asarray(u, dtype=float)
-    if u.ndim != 1 or u.size == 0:
-        raise ModelError(f"input has shape {u.shape}, one non-empty record needed")
+    if u.ndim not in (1, 2) or u.size == 0:
+        raise ModelError(f"input has shape {u.shape}, one non-empty record, or one a row, needed")
     if not np.all(np.isfinite(u)):
         raise ModelError("input is not finite")
-    return u
+    return u[:, None] if u.ndim == 1 else u.T
 
 
 def run(u, circuit=None, *, capacitors=None, noise=False, seed=SEED, x0=(0.0, 0.0), states=False):
     """Bitstreams of one or more circuits for the input u, in units of full scale.
 
+    u is one record that every circuit takes, or one record a row, a circuit each.
     Returns an int8 array of +1 and -1, one row a circuit, and with states also
     the integrator states x1 and x2 (in FS) at each decision. The circuits are
-    given by capacitors (see nominal_capacitors and draw_capacitors). With
-    noise, kT/C and OTA noise are drawn from a generator seeded with seed, and
-    the OTA noise is an estimate from `.noise` (see sample_noise).
+    given by capacitors (see nominal_capacitors and draw_capacitors), nominal
+    ones by default, as many as u has rows. With noise, kT/C and OTA noise are
+    drawn from a generator seeded with seed, and the OTA noise is an estimate
+    from `.noise` (see sample_noise).
     """
     circuit = Circuit() if circuit is None else circuit
     if not isinstance(circuit, Circuit):
         raise ModelError(f"{type(circuit).__name__} is not a Circuit")
     u = _input(u)
+    samples, records = u.shape
     if capacitors is None:
-        capacitors = nominal_capacitors(circuit)
+        capacitors = nominal_capacitors(circuit, records)
     coefficients = loop(circuit, capacitors)
     draws = coefficients.a1.size
-    samples = u.size
+    if records not in (1, draws):
+        raise ModelError(f"{records} input records for {draws} circuits")
     vref = circuit.vref
 
     leak1, a1 = coefficients.leak1, coefficients.a1
@@ -302,7 +318,8 @@ def run(u, circuit=None, *, capacitors=None, noise=False, seed=SEED, x0=(0.0, 0.
 
     for start in range(0, samples, CHUNK):
         stop = min(start + CHUNK, samples)
-        drive1 = np.repeat(charge_gain * u[start:stop, None] + offset1, draws, axis=1)
+        drive1 = np.broadcast_to(charge_gain * u[start:stop] + offset1,
+                                 (stop - start, draws)).copy()
         drive2 = np.zeros((stop - start, draws))
         if noise:
             drive1 += sigma1 * streams[0].standard_normal((stop - start, draws))
@@ -337,6 +354,8 @@ def simulate(u, x0=(0.0, 0.0), *, circuit=None, noise=False, seed=SEED):
 
     Without a circuit this is the ideal loop. See run for noise.
     """
+    if np.ndim(u) != 1:
+        raise ModelError(f"input has shape {np.shape(u)}, one record needed")
     return run(u, circuit, noise=noise, seed=seed, x0=x0)[0]
 
 

@@ -4,7 +4,6 @@ import re
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from .model import UNITS
 
 # cap_cmim as the kit gives it at typical, w and l in um. The corner's cap setting scales every
 # unit alike (its area term), so the ratios hold at every corner, while kT/C is taken from these
@@ -355,9 +354,13 @@ def find_subcircuit(text, name):
     return library[name], library
 
 
-def expect_units(what, found, expected):
-    if found != expected:
-        raise NetlistError(f"{what}: {found} units, {expected} expected")
+def same_units(what, counts):
+    """The unit count of a capacitor, which must be the same on both sides."""
+    if len(set(counts.values())) != 1:
+        raise NetlistError(f"{what}: " + ", ".join(f"{count} units on side {side}"
+                                                  for side, count in counts.items())
+                           + "; the two sides must match")
+    return next(iter(counts.values()))
 
 
 @dataclass(frozen=True)
@@ -368,6 +371,7 @@ class Integ1Capacitors:
     summing: dict  # side -> net
     sense: str  # CMFB sense net
     dummies: int
+    units: dict  # capacitor -> unit count of one side
 
 
 @dataclass(frozen=True)
@@ -378,6 +382,7 @@ class Integ2Capacitors:
     cp2: dict
     summing: dict
     sense: str
+    units: dict
 
 
 def integ1_capacitors(text):
@@ -385,19 +390,21 @@ def integ1_capacitors(text):
     subckt, library = find_subcircuit(text, "integ1")
     found = analyse(subckt, library)
     inputs = {}
+    counts = {"cs1": {}, "ci1": {}}
     for name, side in found.sides.items():
         if len(side.groups) != 1:
             raise NetlistError(f"integ1 side {name}: Cs1 has {len(side.groups)} input plates "
                                f"({', '.join(sorted(side.groups)) or 'none'}), one expected")
         (net, (_, units)), = side.groups.items()
-        expect_units(f"integ1 Cs1 side {name}", units, UNITS["cs1"])
-        expect_units(f"integ1 Ci1 side {name}", side.integrating_units, UNITS["ci1"])
+        counts["cs1"][name] = units
+        counts["ci1"][name] = side.integrating_units
         inputs[name] = (side.groups[net][0], net)
+    units = {key: same_units(f"integ1 {key.capitalize()}", value) for key, value in counts.items()}
     outputs = {name: (side.integrating, side.output) for name, side in found.sides.items()}
     shares = differential(found, {"ci1": ("summing", outputs), "cs1": ("plate", inputs)})
     summing = {name: side.summing for name, side in found.sides.items()}
     return Integ1Capacitors(shares["cs1"], shares["ci1"], shares["parasitic"], summing,
-                            found.sense, found.dummies)
+                            found.sense, found.dummies, units)
 
 
 def integ2_capacitors(text, inputs=("x1p", "x1n"), reference="vref"):
@@ -414,6 +421,7 @@ def integ2_capacitors(text, inputs=("x1p", "x1n"), reference="vref"):
             reach[first].add(second)
             reach[second].add(first)
     sampled, dac = {}, {}
+    counts = {"cs2": {}, "ca2": {}, "ci2": {}}
     for (name, side), source in zip(found.sides.items(), inputs):
         to_input = [net for net in side.groups if source in reach[net]]
         to_reference = [net for net in side.groups if reference in reach[net]]
@@ -421,14 +429,15 @@ def integ2_capacitors(text, inputs=("x1p", "x1n"), reference="vref"):
                 or to_input == to_reference:
             raise NetlistError(f"integ2 side {name}: input plates {sorted(side.groups)} are not "
                                f"one switched to {source} and one to {reference}")
-        expect_units(f"integ2 Cs2 side {name}", side.groups[to_input[0]][1], UNITS["cs2"])
-        expect_units(f"integ2 Ca2 side {name}", side.groups[to_reference[0]][1], UNITS["ca2"])
-        expect_units(f"integ2 Ci2 side {name}", side.integrating_units, UNITS["ci2"])
+        counts["cs2"][name] = side.groups[to_input[0]][1]
+        counts["ca2"][name] = side.groups[to_reference[0]][1]
+        counts["ci2"][name] = side.integrating_units
         sampled[name] = (side.groups[to_input[0]][0], to_input[0])
         dac[name] = (side.groups[to_reference[0]][0], to_reference[0])
+    units = {key: same_units(f"integ2 {key.capitalize()}", value) for key, value in counts.items()}
     outputs = {name: (side.integrating, side.output) for name, side in found.sides.items()}
     shares = differential(found, {"ci2": ("summing", outputs), "cs2": ("plate", sampled),
                                   "ca2": ("plate", dac)})
     summing = {name: side.summing for name, side in found.sides.items()}
     return Integ2Capacitors(shares["cs2"], shares["ci2"], shares["ca2"], shares["parasitic"],
-                            summing, found.sense)
+                            summing, found.sense, units)
