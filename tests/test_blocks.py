@@ -1,10 +1,10 @@
-import importlib.util
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
@@ -32,10 +32,7 @@ KT = BOLTZMANN * 300.15
 
 
 def bench_module():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("model")
 
 
 # Printed figures

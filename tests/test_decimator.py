@@ -1,10 +1,10 @@
 """Reference sinc3, case files and the decimator bench's comparison and testbench."""
-import importlib.util
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "decimator"
@@ -16,10 +16,7 @@ HALF_SCALE = FULL_SCALE // 2
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("decimator_bench", ROOT / "benches" / "decimator.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("decimator")
 
 
 # steady inputs

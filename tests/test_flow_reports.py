@@ -1,18 +1,15 @@
 """Report reading of the flow bench, on excerpts of the flow's reports and logs."""
-import importlib.util
 from pathlib import Path
 
 import pytest
+from bench_module import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("flow")
 
 
 flow = bench()

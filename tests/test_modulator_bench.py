@@ -1,11 +1,11 @@
 """Modulator bench: the model gap, the decimator's capture of bs_core, and the deck's core side."""
-import importlib.util
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "modulator"
@@ -28,11 +28,7 @@ CAPTURED = [1, -1, -1, 1]
 
 
 def bench():
-    path = ROOT / "benches" / "modulator.py"
-    spec = importlib.util.spec_from_file_location("modulator_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("modulator")
 
 
 def capture_case():

@@ -1,9 +1,9 @@
 """The modulator bench's bookkeeping of saved states, on a small RC deck that halts on purpose."""
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
+from bench_module import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).resolve().parent / "cases" / "continuation" / "halting_rc.sp"
@@ -13,9 +13,7 @@ NEVER = 1.0
 
 
 def bench(monkeypatch):
-    spec = importlib.util.spec_from_file_location("modulator_bench", ROOT / "benches" / "modulator.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_bench("modulator")
     monkeypatch.setattr(module, "ACCURATE_UNTIL", 20e-9)
     monkeypatch.setattr(module, "CHECKPOINT_CYCLES", 4)
     return module
