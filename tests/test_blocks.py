@@ -418,3 +418,49 @@ def test_mismatch_figure_takes_the_worse_mode_in_either_order():
     assert bench.mismatch_sndr({"fast": poor, "lp": good}) == pytest.approx(expected)
     assert bench.mismatch_sndr({"lp": poor, "fast": good}) == pytest.approx(expected)
     assert math.isfinite(bench.mismatch_sndr({"fast": good, "lp": good}))
+
+
+# Repeats of the integ1 step run
+
+class HaltingRunner:
+    """Stands in for Runner: the first halts runs stop on a time step, the next one completes."""
+
+    def __init__(self, folder, halts):
+        self.folder = folder
+        self.halts = halts
+        self.names = []
+        self.reltols = []
+        self.corner = blocks.Corner("ss_cold", folder / "h.spice", folder / "n.spice", 3.0, 1.2, -40)
+        (folder / "h.spice").write_text(".options reltol=1e-4\n")
+
+    def deck_values(self, title, lp):
+        return {"TITLE": title, "HEADER": "h", "NETLIST": "n", "LP_VOLTS": "0"}
+
+    def run(self, name, deck):
+        self.names.append(name)
+        self.reltols.append(float(deck.split("option reltol=")[1].split()[0]))
+        if len(self.names) <= self.halts:
+            raise blocks.StepHalt(f"{name}: ngspice: doAnalyses: TRAN:  Timestep too small; "
+                                  f"time = 4.00595e-06, timestep = 9.7e-21", 4.00595e-6)
+        folder = self.folder / name
+        folder.mkdir()
+        (folder / "step.txt").write_text(" time p1 p2 x1 x2 dac u\n 0 0 0 0 0 0 0\n")
+        return folder, "Accepted timepoints = 321\n"
+
+
+def test_halted_step_run_is_repeated_at_tighter_tolerances(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "integ1_figures", lambda *args: {"a1": 0.25})
+    runner = HaltingRunner(tmp_path, halts=2)
+    found = blocks.integ1_step(runner, 1, 1e-4)
+    assert runner.reltols == [1e-3, 8.5e-4, 7e-4]
+    assert runner.names == ["integ1_step_lp1", "integ1_step_lp1_reltol0.00085",
+                            "integ1_step_lp1_reltol0.0007"]
+    assert found["steps"] == 321 and len(found["halts"]) == 2
+    # the notes are the bench's own words, so the sign-off takes no ngspice error from its output
+    assert all("4.006 us in" in note and "imestep" not in note for note in found["halts"])
+
+
+def test_step_run_halting_at_every_tolerance_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "integ1_figures", lambda *args: {"a1": 0.25})
+    with pytest.raises(blocks.StepHalt):
+        blocks.integ1_step(HaltingRunner(tmp_path, halts=4), 1, 1e-4)

@@ -28,6 +28,7 @@ FAILURE = re.compile(r"error:|\berror\b|^\s*fatal|simulation\(s\) aborted|timest
                      r"|singular matrix|no convergence|can't find|unknown parameter"
                      r"|could not find|not found", re.IGNORECASE)
 HALT = re.compile(r"timestep too small", re.IGNORECASE)
+HALT_TIME = re.compile(r"time\s*=\s*([-+0-9.eE]+)")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 DONE = "block done"
 MARKER = re.compile(r"@[A-Z0-9_]+@")
@@ -47,7 +48,11 @@ class BlockError(ValueError):
 
 
 class StepHalt(BlockError):
-    """ngspice stopped a transient on a time step too small."""
+    """ngspice stopped a transient on a time step too small, at time (s) where it says so."""
+
+    def __init__(self, message, time=None):
+        super().__init__(message)
+        self.time = time
 
 
 @dataclass(frozen=True)
@@ -114,8 +119,11 @@ class Runner:
             raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
         for line in text.splitlines():
             if FAILURE.search(line):
-                kind = StepHalt if HALT.search(line) else BlockError
-                raise kind(f"{name}: ngspice: {line.strip()}, see {log_path}")
+                message = f"{name}: ngspice: {line.strip()}, see {log_path}"
+                if HALT.search(line):
+                    found = HALT_TIME.search(line)
+                    raise StepHalt(message, float(found.group(1)) if found else None)
+                raise BlockError(message)
         if not any(line.strip() == DONE for line in text.splitlines()):
             raise BlockError(f"{name}: the deck did not reach its end, see {log_path}")
         return folder, text
@@ -550,9 +558,14 @@ def integ1_step(runner, lp, leak, schedule=STEP_SCHEDULE):
         except StepHalt as halt:
             if not retries:
                 raise
-            halts.append(f"{halt} at clocked reltol {values['RELTOL_CLOCKED']}")
-            values["RELTOL_CLOCKED"] = f"{retries.pop(0):g}"
-            name = f"integ1_step_lp{lp}_reltol{values['RELTOL_CLOCKED']}"
+            # said in the bench's own words: ngspice's message stays in the kept log
+            when = f"{halt.time * 1e6:.3f} us in" if halt.time is not None else "on its way"
+            tighter = f"{retries.pop(0):g}"
+            halts.append(f"ngspice halted {name} {when} at clocked reltol "
+                         f"{values['RELTOL_CLOCKED']} (log kept in {name}/deck.log); run again "
+                         f"at {tighter}")
+            values["RELTOL_CLOCKED"] = tighter
+            name = f"integ1_step_lp{lp}_reltol{tighter}"
     wave = read_wrdata(folder / "step.txt", ["p1", "p2", "x1", "x2", "dac", "u"])
     result = integ1_figures(wave, corner.vdd, corner.vref, leak, step_start, period)
     accepted = ACCEPTED.findall(log)
@@ -652,7 +665,7 @@ def circuit_for_mode(runner, lp, fixed, noise=True):
 
     # The model takes no negative hysteresis. One within the staircase's step is taken as
     # zero and noted, and a wider one is an error.
-    notes = [f"lp={lp}: {halt}; run again" for halt in step["halts"]]
+    notes = [f"lp={lp}: {halt}" for halt in step["halts"]]
     hysteresis = decision["hysteresis"]
     if hysteresis < 0:
         if -hysteresis > decision["step"] * 1.5:
