@@ -16,7 +16,8 @@ from sdadc.decimator import FLUSH, RATIO, read_case, sinc3  # noqa: E402
 RTL = ROOT / "rtl" / "sinc3.sv"
 TESTBENCH = ROOT / "benches" / "decimator" / "sinc3_tb.sv"
 CASES = ROOT / "tests" / "cases" / "decimator"
-CASE_NAMES = ["ones", "zeros", "alternating", "half_scale", "sine"]
+CASE_NAMES = ["ones", "zeros", "alternating", "half_scale", "sine", "modulator_tt_half_scale",
+              "modulator_ss_cold_half_scale"]
 MIN_WORDS = 20
 # The reset run asserts reset again after this many bits of its case, away from a word boundary.
 RESET_CASE = "sine"

@@ -68,12 +68,17 @@ covering test belongs to a later part of the work say so, and the missing part s
        0.5 dB, and the ideal loop's bitstream, equal bit for bit to ``pydsm``'s, reads 84.7 ± 1 dB at bin 37
        for a sine and a cosine tone. In a scratch run a rectangular window read about 57 dB on the cosine's
        bitstream but about 85 dB on the sine's, so the reading depends on the tone phase and the test uses both. The
-       model bench's bins 37, 83 and 85 at ss_hot come with that bench (``signoff/pending``).
+       ``model`` bench prints the SNDR at bins 37, 83 and 85 at every corner (``sndr_fast_db``,
+       ``sndr_fast_bin83_db``, ``sndr_fast_bin85_db``), and the datasheet gives the dip with the run that made it.
    * - R8
      - A one-inverter level shifter inverted the bitstream, so every decimator word had the wrong sign.
      - medium
      - ``ls_down`` is two inverters, so ``bs_core`` equals ``bs``.
-     - Later part (``ls_down`` and the decimator bench).
+     - The ``modulator`` bench takes every bit from ``bs_core`` (S1), so its mean-error rows at ±0.5 FS would read
+       about 100% FS at every corner on an inverted bitstream. Two decimator cases are the ``bs_core`` bitstreams of
+       the modulator at +0.5 FS at tt and ss_cold (written by ``tests/cases/decimator/from_modulator.py``, which
+       names the run), played through the RTL by the ``decimator`` bench, and a unit test holds each of their
+       words within 2% FS of 1,572,864.
    * - R9
      - A signed offset passed the max-only row when negative.
      - medium
@@ -90,9 +95,11 @@ covering test belongs to a later part of the work say so, and the missing part s
        (vddd = 1.08 V, -40 C) a weak first inverter could pass every row while the decimator reads a wrong
        bitstream.
      - medium
-     - The modulator bench will drive ``ls_down`` from the corner's vddd, loaded by a sinc3 input, and read the
-       bitstream mean from ``bs_core`` at the decimator's capture edge.
-     - Later part (``ls_down``). Listed in ``signoff/pending``.
+     - The modulator bench drives ``ls_down`` from the corner's vddd through 10 Ohm, loads ``bs_core`` with the
+       kit's ``sg13g2_dfrbp_1`` clocked by a vddd-level clock in phase with ``clk``, and reads each bit from
+       ``bs_core`` at that clock's rise.
+     - ``modulator`` (all sixteen runs): the bench fails unless the flip-flop's Q holds every bit it read, and
+       the locked mean-error rows are taken from those bits.
    * - S2
      - With the settling band centred on the value at the end of p2, an integrator whose tail runs past 85 ns
        still reads as settled, because p2 ends only a few ns later.

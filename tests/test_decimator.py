@@ -135,6 +135,18 @@ def test_committed_cases_give_their_words():
     assert -0.75 * HALF_SCALE < sine.min() < -0.65 * HALF_SCALE
 
 
+def test_transistor_bitstreams_keep_their_sign():
+    """bs_core of the modulator at +0.5 FS, tt and ss_cold, reads about 1,572,864 in every word.
+
+    The bound is the 2% FS of the bitstream-mean row (FS is 2^20 words); a level shifter that
+    inverts reads about 524,288.
+    """
+    for name in ("modulator_tt_half_scale", "modulator_ss_cold_half_scale"):
+        words = sinc3(read_case(CASES / f"{name}.txt"))
+        assert len(words) > 20
+        assert np.all(np.abs(words - 1_572_864) < 0.02 * HALF_SCALE), name
+
+
 # bench comparison
 
 def test_word_off_by_one_is_counted():
