@@ -168,9 +168,12 @@ def run_flow(work):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    # make runs in the work folder, so that the tools' stray files stay out of FLOW_HOME.
+    # make runs in the work folder, so that the tools' stray files stay out of FLOW_HOME. The
+    # sign-off runs this bench after every transistor bench, alone, so the tools take every core
+    # (detailed routing took 330 of its 506 s on one thread).
+    cores = len(os.sched_getaffinity(0))
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"FLOW_HOME={flow_home}",
-               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={cores}", "finish"]
     log = work / "flow.log"
 
     # A make above this bench would hand its jobs and variables down to the flow.
