@@ -57,21 +57,14 @@ modulator:
 	@$(MAKE) --no-print-directory bench BENCH=modulator CORNER=tt
 
 # one bench at one corner: make bench BENCH=settle1 CORNER=tt
-# The table is printed whenever the runs completed. A bench listed in FIGURES_<bench> passes once
-# every run printed those figures, because its other rows wait for parts not built yet (the
-# modulator's model_gap_pct needs the model). Any other bench takes the exit status of signoff sim.
+# The table is printed whenever the runs completed; the exit status is that of signoff sim.
 BENCH  ?= settle1
 CORNER ?= tt
 BENCH_OUT = build/signoff/bench/$(BENCH)-$(CORNER)
-FIGURES_modulator := mean_error_pct power_mw
 bench: netlist venv layout
 	@status=0; signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BENCH_OUT) || status=$$?; \
 	cat $(BENCH_OUT)/spec/table.md || exit 1; \
-	if [ -z "$(FIGURES_$(BENCH))" ]; then exit $$status; fi; \
-	for run in $(BENCH_OUT)/spec/$(BENCH)/*/; do for figure in $(FIGURES_$(BENCH)); do \
-	  grep -Eq "^$$figure = [-+0-9.eE]+$$" $$run/command.log \
-	    || { echo "$(BENCH): no $$figure in $$run"; exit 1; }; \
-	done; done
+	exit $$status
 
 # block benches that no locked row uses, at every corner
 BLOCKS  := tgate comparator clkgen

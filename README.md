@@ -148,8 +148,10 @@ make test
 
 Both build what they need first: the netlists of the xschem cells (`make netlist`), the drawn `integ1` and its
 extraction (`make layout`), and a Python venv with the packages in `requirements.txt`. `make modulator` prints
-its table whenever its four runs completed and fails only when a run did not, because its `model_agreement` row
-waits for the model. `make bench BENCH=settle1 CORNER=ss_hot` runs one bench at one corner, `make blocks` runs the
+its table whenever its four runs completed and takes the exit status of `signoff sim`. `make bench BENCH=model
+CORNER=ss_cold` runs the model bench at one corner (8 to 15 minutes), `make bench BENCH=settle1 CORNER=ss_hot`
+any other bench, `make plots RUN="FOLDER ..."` redraws the datasheet's plots from the folders of a run, and
+`python3 doc/characteristics.py` rewrites the datasheet's table from a sign-off run. `make blocks` runs the
 switch, comparator and clock-generator benches at every corner, `make crossings` runs every block's shortest
 bench at the crossings beyond the signed corners (about 20 minutes), and `make layout-png` redraws
 `doc/integ1_layout.png` from the built layout.
@@ -168,16 +170,16 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `ota` (OTA1), `ota2` (OTA2 at half current), `cmfb`, `bias`, `tgate`, `comparator`, `clkgen` |
-| `spice/` | hand-written levels above them: `integ1`, `integ2`, `sdm` |
+| `spice/` | hand-written levels above them: `integ1`, `integ2`, `sdm`, and the level shifter `ls_down` |
 | `layout/` | the Magic script that draws `integ1`, and its capacitance-only extraction for simulation |
 | `rtl/` | the sinc3 decimator in SystemVerilog |
 | `flow/` | the decimator's configuration and constraints for the stock OpenROAD flow |
-| `benches/` | ngspice decks, the modulator's command bench, and the decimator and flow benches |
-| `python/sdadc/` | the measurement code (waveform reader, bitstream mean, power, settling, offset), the behavioural model of the loop, the SNDR routine and the reference decimator |
+| `benches/` | ngspice decks, the modulator's and the model's command benches (with the model's block decks in `benches/model/`), and the decimator and flow benches |
+| `python/sdadc/` | the measurement code (waveform reader, bitstream mean, power, settling, offset), the behavioural model of the loop, the netlist reader and block simulations that fill it, the SNDR routine and the reference decimator |
 | `signoff/` | the two sign-off configurations (`sdadc`, `integ1`), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings beyond the signed corners, run outside CI |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the crossings table, the layout picture and the notes on design failures |
+| `doc/` | the datasheet with its plots and their generators, the design review table, the crossings table, the layout picture and the notes on design failures |
 
 ## Benchmark
 
