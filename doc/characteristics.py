@@ -80,6 +80,8 @@ def model_figures(folder, name):
     values = []
     for corner in CORNERS:
         log = folder / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"no {log}")
         for line in log.read_text().splitlines():
             found = FIGURE.match(line.strip())
             if found and found.group(1) == name:
