@@ -1,12 +1,16 @@
-"""Loads a command bench from benches/ as a module, for the tests of its functions."""
+"""Loads a command bench from benches/, or another script, as a module, for the tests of its functions."""
 import importlib.util
 from pathlib import Path
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+def load_script(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_bench(name):
+    return load_script(ROOT / "benches" / f"{name}.py", f"{name}_bench")

@@ -1,17 +1,14 @@
 """The datasheet's table generator picks the typical and the worst value of each row."""
-import importlib.util
 from pathlib import Path
 
 import pytest
+from bench_module import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def generator():
-    spec = importlib.util.spec_from_file_location("characteristics", ROOT / "doc" / "characteristics.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(ROOT / "doc" / "characteristics.py", "characteristics")
 
 
 def run_folder(tmp_path, rows, model):
