@@ -52,6 +52,17 @@ def test_ideal_bitstream_from_pydsm(phase):
     assert sndr_db(bits, 33) < 40
 
 
+def test_ideal_loop_dips_near_a_third_of_the_band():
+    """At -3 dBFS the ideal loop reads about 78.2 dB at bin 83 and 79.9 dB at bin 85 (R7)."""
+    from pydsm.delsig import simulateDSM
+
+    abcd = np.array([[1.0, 0.0, 0.25, -0.25], [0.5, 1.0, 0.0, -0.25], [0.0, 1.0, 0.0, 0.0]])
+    values = {signal: sndr_db(simulateDSM(tone(signal, -3.0), abcd)[0], signal) for signal in (37, 83, 85)}
+    assert values[83] == pytest.approx(78.2, abs=0.5)
+    assert values[85] == pytest.approx(79.9, abs=0.5)
+    assert values[37] - values[83] > 5
+
+
 def test_rows_are_runs():
     rng = np.random.default_rng(4)
     records = tone(37, -3.0) + rng.standard_normal((3, 65536)) * np.array([[1e-3], [1e-4], [1e-5]])
