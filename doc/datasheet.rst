@@ -35,7 +35,7 @@ a2                     0.25    Ca2 = 1 unit
 Both integrators use a folded-cascode OTA with switched-capacitor common-mode feedback. The quantizer is a
 dynamic latched comparator followed by an SR latch, the phases come from a non-overlapping clock generator, and
 every switch is a transmission gate. The first integrator (OTA1, CMFB1, its switches and a common-centroid unit
-array in a ring of dummies) is drawn and extracted. Its cell is 44,822 um² (CI 7f7d40a, below), and the kit's
+array in a ring of dummies) is drawn and extracted. Its cell is 44,822 um² (CI bee085f, below), and the kit's
 DRC deck found no error and LVS matched in that run (antenna rules were not run).
 
 .. image:: integ1_layout.png
@@ -145,211 +145,27 @@ them. The first valid word comes with the 512th rising edge of ``clk`` after ``r
 Electrical characteristics
 --------------------------
 
-Every figure names the run that made it:
-
-===========  =================================================================================================
-Run          What was run
-===========  =================================================================================================
-CI 7f7d40a   The CI job of commit 7f7d40a on a clean clone: ``signoff run`` of both configurations, at all four
-             corners. Its tables are ``spec/table.md`` and ``spec/values.csv`` of each configuration's folder.
-sim tt       ``signoff sim signoff/sdadc.toml model --corner tt`` of the model bench in a work tree of commit
-             870de4f with the plot data added to the bench. This is not a CI run, and the model was not run at
-             ss_cold, ss_hot or ff_cold.
-settle tt    ``signoff sim signoff/sdadc.toml settle1 --corner tt -j 1`` in the same work tree, both modes, with
-             the extracted integ1. Not a CI run.
-===========  =================================================================================================
+Every figure comes from one run, CI bee085f: the CI job of commit bee085f on a clean clone of the project here,
+with an empty HOME, which ran ``signoff run`` on both configurations at all four corners. The table below is
+written by ``doc/characteristics.py`` from that run's ``spec/values.csv`` files and the model bench's output at each
+corner, and says so in its first line.
 
 The source column says what was simulated. "Model" is the Python model with its parameters taken from block
-simulations at the same corner. "Schematic" is the leaf schematics. "Extracted" is the whole modulator or the first
-integrator with ``integ1`` from its extracted layout and every other block from its schematic. A row that names a
-mode gives the worst over that mode's inputs, ramps or mismatch samples, a row without a mode gives the worst over
-both modes, and "worst" marks the worst of the four corners.
+simulations at the same corner, with integ1's capacitors from the extracted layout. "Schematic" is the leaf
+schematics. "Extracted" is the whole modulator or the first integrator with ``integ1`` from its extracted layout
+and every other block from its schematic. "RTL" and "routed" are the decimator in Icarus and after the OpenROAD
+flow, which have no process corner. Each row gives the typical corner and, where another is worse, the worst
+corner; a row that names a mode gives the worse of that mode's inputs, ramps or samples, and a row without a mode
+the worse of both modes.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 18 9 10 8 11 10
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Corner, mode
-     - Value
-     - Limit
-     - Unit
-     - Source
-     - Run
-   * - SNDR at -3 dBFS, bin 37 (2.89 kHz)
-     - tt, fast
-     - 82.46
-     - ≥ 78
-     - dB
-     - model
-     - sim tt
-   * - SNDR at -3 dBFS, bin 37 (723 Hz)
-     - tt, low power
-     - 83.48
-     - ≥ 78
-     - dB
-     - model
-     - sim tt
-   * - SNDR at -3 dBFS, bin 83 (6.48 kHz)
-     - tt, fast
-     - 78.66
-     -
-     - dB
-     - model
-     - sim tt
-   * - SNDR at -3 dBFS, bin 85 (6.64 kHz)
-     - tt, fast
-     - 79.27
-     -
-     - dB
-     - model
-     - sim tt
-   * - SNDR that 190 of 200 capacitor-mismatch draws reach, worse mode
-     - tt
-     - 82.55
-     - ≥ 75
-     - dB
-     - model
-     - sim tt
-   * - In-band quantization noise, bin 37, noiseless loop
-     - tt, fast
-     - 7.40e-10
-     -
-     - FS²
-     - model
-     - sim tt
-   * - In-band kT/C noise of integ1 (estimate)
-     - tt, fast
-     - 1.48e-10
-     -
-     - FS²
-     - model
-     - sim tt
-   * - In-band OTA1 noise, thermal and flicker (estimate from ``.noise``)
-     - tt, fast
-     - 2.13e-10
-     -
-     - FS²
-     - model
-     - sim tt
-   * - OTA1 DC gain
-     - worst, ss_hot, low power
-     - 72.0
-     - ≥ 60
-     - dB
-     - schematic
-     - CI 7f7d40a
-   * - OTA2 DC gain
-     - worst, ss_hot, low power
-     - 72.0
-     - ≥ 60
-     - dB
-     - schematic
-     - CI 7f7d40a
-   * - OTA1 phase margin, lower of the p1 and p2 networks
-     - worst, ff_cold, fast
-     - 80.4
-     - ≥ 60
-     - deg
-     - schematic
-     - CI 7f7d40a
-   * - OTA2 phase margin, lower of the p1 and p2 networks
-     - worst, ff_cold, fast
-     - 71.6
-     - ≥ 60
-     - deg
-     - schematic
-     - CI 7f7d40a
-   * - CMFB1 phase margin, capacitors in hold
-     - worst, ff_cold, low power
-     - 85.9
-     - ≥ 45
-     - deg
-     - schematic
-     - CI 7f7d40a
-   * - CMFB2 phase margin, capacitors in hold
-     - worst, ff_cold, fast
-     - 69.0
-     - ≥ 45
-     - deg
-     - schematic
-     - CI 7f7d40a
-   * - integ1 settling to 0.05% of a full-scale step
-     - tt, fast
-     - 41.1
-     - ≤ 85
-     - ns
-     - extracted
-     - CI 7f7d40a
-   * - integ1 settling to 0.05% of a full-scale step
-     - worst, ss_hot, fast
-     - 52.7
-     - ≤ 85
-     - ns
-     - extracted
-     - CI 7f7d40a
-   * - integ1 settling to 0.05% of a full-scale step
-     - tt, low power
-     - 115
-     - ≤ 340
-     - ns
-     - extracted
-     - CI 7f7d40a
-   * - integ1 settling to 0.05% of a full-scale step
-     - worst, ss_cold, low power
-     - 147
-     - ≤ 340
-     - ns
-     - extracted
-     - CI 7f7d40a
-   * - Error of the weighted bitstream mean at ±0.5 FS
-     - tt
-     - 0.24
-     - ≤ 1
-     - % FS
-     - extracted
-     - CI 7f7d40a
-   * - Error of the weighted bitstream mean at ±0.5 FS
-     - worst, tt, fast, -0.5 FS
-     - 0.24
-     - ≤ 2
-     - % FS
-     - extracted
-     - CI 7f7d40a
-   * - Input offset, worst of 16 mismatch samples
-     - tt
-     - 0.51
-     - ≤ 1
-     - % FS
-     - extracted
-     - CI 7f7d40a
-   * - Power from vdd and vref
-     - tt, fast
-     - 1.33
-     - ≤ 2.4
-     - mW
-     - extracted
-     - CI 7f7d40a
-   * - Power from vdd and vref
-     - tt, low power
-     - 0.357
-     - ≤ 0.7
-     - mW
-     - extracted
-     - CI 7f7d40a
-   * - Start-up from vdd at 90%, 10 us and 1 ms ramps
-     - every corner
-     - 0
-     - ≤ 20
-     - us
-     - schematic
-     - CI 7f7d40a
-
-The bitstream mean is weighted with a triangle over 256 cycles after 32 cycles of settling, and its worst case
-over all four corners is at tt. The offset adds to it, so the worst untrimmed DC error at tt is 0.75% FS
-(CI 7f7d40a). The start-up figure is 0 because the bias core current is already within 5% of its forced-on value
-when vdd passes 90%. The model's agreement with the transistors on the bitstream mean and the decimator's own
-rows were not measured in either run.
+The bitstream mean is read from ``bs_core``, after the level shifter, at the decimator's capture edge, and weighted
+with a triangle over 256 cycles after 32 cycles of settling; its worst case over the four corners is at ff_cold
+(0.24% FS) and at tt it is 0.23% FS. The offset adds to it, so the worst untrimmed DC error at tt is 0.74% FS
+(CI bee085f). The start-up figure is 0 because the bias core current is already within 5% of its forced-on value
+when vdd passes 90%. The model's bitstream mean, with its own block simulations at the same corner and mode and
+without noise, is within 0.27% FS of the transistors' in all sixteen runs.
 
 SNDR is read from a 65,536-point record with a Hann window, the tone's bins ±2 taken as signal and bins 0 to 2
 left out. The model includes kT/C noise, OTA thermal and flicker noise, finite gain, slewing and settling,
@@ -362,28 +178,34 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no transistor run above
 carries noise. The noise in the model is an estimate: the OTAs' input-referred densities come from ``.noise`` at
 the corner, sampled over a bandwidth of 1/(4 tau) of the integrating phase, and kT/C from the extracted
-capacitors. A -3 dBFS tone is 0.251 FS², so in fast mode at tt (sim tt) the noise terms of the table alone
+capacitors. A -3 dBFS tone is 0.2506 FS², so in fast mode at tt (CI bee085f) the noise terms of the table alone
 would allow these SNRs:
 
 ==============================  ===============  ==========
 Term                            In band (FS²)    SNR alone
 ==============================  ===============  ==========
-Quantization, noiseless loop    7.40e-10         85.3 dB
-kT/C of integ1                  1.48e-10         92.3 dB
-OTA1 thermal and flicker        2.13e-10         90.7 dB
-Sum                             1.10e-09         83.6 dB
+Quantization, noiseless loop    8.59e-10         84.65 dB
+kT/C of integ1                  1.48e-10         92.29 dB
+OTA1 thermal and flicker        2.13e-10         90.71 dB
+Sum                             1.22e-09         83.13 dB
 ==============================  ===============  ==========
 
-The sum is 1.1 dB above the 82.46 dB that the whole model gives at the same tone. It leaves out the noise of
-integ2, finite gain, settling and the comparator, which the whole model carries.
+The whole model gives 83.40 dB at the same tone. The terms do not add exactly: the quantization term comes from
+a run without noise, and the sum leaves out integ2's noise, finite gain, settling and the comparator, which the
+whole model carries. The OTA input pair's gamma, its ``.noise`` drain current against 4kT gm, reads 0.90 at tt
+and 0.88 to 0.92 over the corners.
 
 SNDR near 0.32 of the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-SNDR depends on the tone frequency. Near 0.32 of the band the third harmonic of the single-bit quantizer falls
-back into the band, and at -3 dBFS the SNDR dips to 78.66 dB at bin 83 and 79.27 dB at bin 85, against
-82.46 dB at bin 37 (fast mode, tt, model, sim tt). This is the floor of a second-order single-bit loop at this
-level, and no coefficient change or dither lifts it. The low-power mode was run at bin 37 only.
+SNDR depends on the tone frequency. Near 0.32 of the band the third harmonic of the tone lands near the top of
+the band, and at -3 dBFS in fast mode the SNDR dips to 78.95 dB at bin 83 and 79.44 dB at bin 85, against
+83.40 dB at bin 37 (tt, model, CI bee085f). The lowest is 77.59 dB at bin 83 at ss_cold, below the 78 dB that the
+specification holds at bin 37. The ideal loop, with no noise and no circuit error (``pydsm``'s ``simulateDSM`` on
+the same coefficients, which the model equals bit for bit), gives about 78.2 dB at bin 83 and 79.9 dB at bin 85
+against 84.8 dB at bin 37; the unit test ``test_ideal_loop_dips_near_a_third_of_the_band`` holds the first two
+within 0.5 dB. The dip belongs to the single-bit second-order loop at this level, not to the circuit. The
+low-power mode was run at bin 37 only.
 
 Reference nodes
 ~~~~~~~~~~~~~~~
@@ -403,23 +225,23 @@ time this takes has not been measured.
 Plots
 -----
 
-The plots are generated files, drawn by ``doc/plots.py`` from the output folders of a model run and a settle1 run
-at one corner, and never from committed data. The ones below come from the sim tt run and from
-the settle tt run, with the command
-``make plots RUN="MODEL_FOLDER SETTLE_FOLDER"``. The target takes ``CORNER`` (tt by default) and fails when an
-input is missing.
+The plots are generated files, drawn by ``doc/plots.py`` from the output folders of a run, and never from
+committed data. The ones below come from the sign-off folder of CI bee085f, with the command
+``make plots RUN=".../build/signoff/sdadc"`` (model bench and ``settle1`` at tt). The target takes ``CORNER`` (tt by
+default) and fails when an input is missing.
 
 .. image:: model_spectrum.png
 
 Output spectrum of the model at -3 dBFS, bin 37, in both modes (tt). The spectrum is scaled so that a sine reads
 its level in its peak bin. The Hann window spreads noise over 1.5 bins. Bins 0 and 1 hold the input offset that the
-model takes from the integ1 transient at tt (-0.07 mV in fast mode, 1.64 mV in low-power mode), and SNDR leaves
+model takes from the integ1 transient at tt (-0.22 mV in fast mode, 1.08 mV in low-power mode), and SNDR leaves
 out bins 0 to 2.
 
 .. image:: model_sndr_level.png
 
-SNDR against input level at bin 37 (tt), at nine levels from -80 to 0 dBFS. Each point is a record of 65,536
-samples with noise on and the same seed.
+SNDR against input level at bin 37 (tt), at nine levels from -80 to 0 dBFS, each a record of 65,536 samples with
+noise on. The -3 dBFS point is the bench's own SNDR run; the other eight levels run together in one call, one
+circuit a level, so each has its own noise draw from the same seed.
 
 .. image:: model_mismatch.png
 
@@ -429,5 +251,5 @@ of 1% um / sqrt(area) around the extracted ratios, and the legend gives the SNDR
 .. image:: integ1_settling.png
 
 Settling of the extracted integ1 for the largest step (u = +FS against v = -1) in both modes at tt. The dotted
-lines are the settling limits and the dashed line is the 0.05% band. The settle tt run gave 41.07 ns in fast mode
-and 114.77 ns in low-power mode, the same as CI 7f7d40a at tt.
+lines are the settling limits and the dashed line is the 0.05% band. CI bee085f gave 41.07 ns in fast mode and
+114.76 ns in low-power mode at tt.

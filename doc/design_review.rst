@@ -69,7 +69,8 @@ covering test belongs to a later part of the work say so, and the missing part s
        for a sine and a cosine tone. In a scratch run a rectangular window read about 57 dB on the cosine's
        bitstream but about 85 dB on the sine's, so the reading depends on the tone phase and the test uses both. The
        ``model`` bench prints the SNDR at bins 37, 83 and 85 at every corner (``sndr_fast_db``,
-       ``sndr_fast_bin83_db``, ``sndr_fast_bin85_db``), and the datasheet gives the dip with the run that made it.
+       ``sndr_fast_bin83_db``, ``sndr_fast_bin85_db``), a unit test holds the ideal loop's dip at bins 83 and 85,
+       and the datasheet gives the dip with the run that made it.
    * - R8
      - A one-inverter level shifter inverted the bitstream, so every decimator word had the wrong sign.
      - medium

@@ -113,3 +113,35 @@ benches, passed in 5858 s (98 minutes). Five of its sixteen modulator runs halte
 went on from a saved state or, before its first save, from the start at a tighter tolerance. Its figures equal
 those of 7f7d40a to the digits the README gives, but for ff_cold, whose worst bitstream error read 0.230 in place
 of 0.242% FS.
+
+The model stage
+---------------
+
+The clean-clone CI of commit bee085f adds the model bench (four runs, one a corner), the modulator's own block
+simulations for ``model_gap_pct`` in each of its sixteen runs, and the planted fault ``integ2_cs2_doubled``, which
+runs the model bench again at every corner after the rows. It took 129 minutes (7721 s). From its folders:
+
+* The model benches started first, two minutes in, and took 400 to 430 s of ngspice CPU at tt, ss_hot and ff_cold
+  and 760 s at ss_cold, where the low-power integ1 step run halts 4 us in and is made again (note "The integ1
+  step deck at ss_hot and ff_cold"), plus 58 to 67 s of Python each.
+* The modulator runs took 1630 to 2490 s of ngspice CPU each, as before, and their block runs 185 to 273 s more,
+  469 and 564 s in the two low-power runs at ss_cold for the same halt. The first eight runs started at 12 and
+  13 minutes (one at 18, behind the model bench at ss_cold), the second eight at 49 to 61 minutes, and the last
+  ended at about 100 minutes.
+* The offset samples filled the cores as the modulator runs ended, and the flow ran from 102 to 107 minutes, 278 s
+  on every core where the CI of commit 210a641 took 506 s on one.
+* The faults started at 107 minutes and took 1284 s. The model fault's run at ss_cold set their end: with Cs2
+  doubled its low-power step run halted at reltol 1e-3 and again at 8.5e-4, and completed at 7e-4. At tt the fault
+  read sndr_fast 48.9 dB, so the row failed as it should.
+
+What was changed for time in this stage: the level sweep of the model bench runs its eight levels as one
+vectorised run (about 130 s of Python a corner down to about 16 s), and the flow takes every core. What it costs:
+about 3.5 of the 8 cores for 7 to 13 minutes for the model benches, 3 to 10 minutes more in each modulator run,
+and the model fault's 21 minutes at the end, when most cores are idle. A halt at 4 us of the low-power step
+run at ss_cold costs 6 minutes each time it comes, four times in a CI run; starting every step run at the
+tighter tolerance was not tried across the corners, because a scratch check of it at all eight corner and mode
+pairs did not finish in the time left.
+
+Where that leaves it: 129 minutes against the aim of 75 on this machine, not met. The sixteen modulator runs
+alone, two waves of about 33 minutes on the 8 cores, take 66 of them, and the earlier attempts to make a run
+cheaper are above.

@@ -21,21 +21,28 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 210a641 on a clean clone here on 2026-12-21, with an empty
+The figures below come from the `.ci/run` of commit bee085f on a clean clone here on 2026-12-22, with an empty
 HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations.
-`signoff/integ1.toml` ended in SIGNOFF PASS and `signoff/sdadc.toml` in SIGNOFF OPEN: every transistor row and
-the four decimator rows were met, and what failed is the rows that wait for the model bench, which stand in
-`signoff/pending`. All sixteen modulator runs completed. Five of them halted on a time step on the way (the four
-at ff_cold and one at tt) and went on from a saved state, or, when the halt came before the first save, ran
-again from the start at a tighter tolerance. Each corner
+Both ended in SIGNOFF PASS: `signoff/integ1.toml`, and `signoff/sdadc.toml` with all 22 of its rows met, the SNDR
+rows of the model and its agreement with the transistors among them, and its three planted faults caught. The run
+took 7721 s (129 minutes), over the 75-minute aim (below). All sixteen
+modulator runs completed. Six of them halted on a time step on the way, 16 times in all (the four at ff_cold, one
+at ss_cold and one at tt), and went on from a saved state, or, when the halt came before the first save, ran again
+from the start at a tighter tolerance. Each corner
 column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps
 or the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1`
 from its capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from
 the leaf schematics in the AC benches, whose OTA1 networks carry the wiring capacitance that the extraction
-gives (135 fF at each summing node, 145 fF at each output). No figure comes from the model yet.
+gives (135 fF at each summing node, 145 fF at each output). "Model" is the Python model with its parameters from
+block simulations at the same corner and integ1's capacitors from the extraction (below).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
+| Peak SNDR at -3 dBFS, bin 37, fast (`sndr_fast`) | ≥ 78 | 83.40 | 84.44 | 83.69 | 84.10 | dB | model |
+| Peak SNDR at -3 dBFS, bin 37, low power (`sndr_lp`) | ≥ 78 | 83.75 | 84.29 | 82.86 | 83.07 | dB | model |
+| SNDR that 190 of 200 mismatch draws reach, worse mode (`sndr_mismatch`) | ≥ 75 | 82.56 | 82.83 | 82.27 | 82.67 | dB | model |
+| Stretch SNDR at tt, fast and low power (`sndr_fast_stretch`, `sndr_lp_stretch`, not gating) | ≥ 86 | 83.40, 83.75 | | | | dB | model |
+| Model against transistors, weighted bitstream mean (`model_agreement`) | ≤ 0.5 | 0.21 | 0.17 | 0.18 | 0.27 | % FS | model, extracted |
 | OTA1 DC gain (`ota1_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
 | OTA2 DC gain (`ota2_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
 | OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.5 | 82.9 | 84.1 | 80.4 | deg | schematic |
@@ -44,9 +51,9 @@ gives (135 fF at each summing node, 145 fF at each output). No figure comes from
 | CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 69.2 | 69.5 | 69.5 | 69.0 | deg | schematic |
 | Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 41.1 | 50.0 | 52.7 | 32.2 | ns | extracted |
 | Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 115 | 147 | 136 | 94.6 | ns | extracted |
-| Bitstream mean error at ±0.5 FS (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.24 | 0.23 | 0.21 | 0.23 | % FS | extracted |
+| Bitstream mean error at ±0.5 FS, read from `bs_core` (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.23 | 0.21 | 0.19 | 0.24 | % FS | extracted |
 | Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.51 | | | | % FS | extracted |
-| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.75 | | | | % FS | extracted |
+| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.74 | | | | % FS | extracted |
 | Power, fast (`power_fast`) | ≤ 2.4 | 1.33 | | | | mW | extracted |
 | Power, low power (`power_lp`) | ≤ 0.7 | 0.357 | | | | mW | extracted |
 | Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us | schematic |
@@ -63,8 +70,8 @@ schematic had given 0.28% FS in the CI run of commit ebc2a59. The extracted devi
 junction geometry, and whether the rise comes from the layout or from other draws of the same seed was not
 separated. The settling and offset rows were taken before VCMI and VCMO had settled from the cold start (VCMI
 about 0.3 V over VREF/2 when the step comes), which is open (note "Reference nodes settle after the warm-up").
-The SNDR rows and the model's agreement with the transistors wait for the model bench, and stand in
-`signoff/pending`. The decimator rows have no process corner: the Icarus bench and the reset test run the RTL,
+The stretch SNDR rows (86 dB at tt) are printed and gate nothing; the model misses them by 2.3 to 2.6 dB, and the
+ideal loop itself reads 84.8 dB at this tone. The decimator rows have no process corner: the Icarus bench and the reset test run the RTL,
 and the flow's slack is the worse of its slow and fast library corners, here the hold-type removal check of
 `rst_n` at the fast corner, which has a minimum input delay of 0 ns.
 
@@ -72,6 +79,40 @@ The input pair of OTA1 has gm = 416 uS per device at ss_hot in fast mode (166 uS
 settling floor of 250 uS at the full tail. OTA2 has exactly half of that. Every AC bench held its output common
 mode within 0.51 mV of VCMO and its OTA input common mode within 3.4 mV of VCMI. CMFB2's `cmc` stayed at least
 52 mV from the end of its range (low-power mode at ss_cold).
+
+### The model
+
+`python/sdadc/model.py` is the loop as difference equations, one update of the two integrator states a clock,
+vectorised over circuits (mismatch draws, or input levels). It takes its parameters at each corner and mode from
+block simulations that the `model` bench (`benches/model.py`) makes through the sign-off's header and netlist:
+
+| Parameter | From |
+|---|---|
+| Cs1, Ci1 and the summing-node parasitic Cp1, and their unit counts | the extracted `integ1`, read by topology (`python/sdadc/netlist.py`) |
+| Cs2, Ci2, Ca2, Cp2 and their unit counts | `spice/integ2.spice` |
+| OTA1 and OTA2 DC gain, so the leak of each integrator | the `ota1` and `ota2` AC decks at the corner |
+| OTA1 and OTA2 thermal density and flicker coefficient, and the input pair's gamma | `.noise` of each OTA in its integrator's networks (`benches/model/ota_noise.sp`) |
+| Comparator offset and hysteresis | a clocked staircase into the comparator (`benches/model/comparator_ramp.sp`) |
+| Slew rate and time constant of both integrators, integ1's charge gain and offset | one transient of the extracted `integ1` with its bias, clock generator, second integrator and comparator (`benches/model/integ1_step.sp`) |
+
+kT/C noise is drawn for every sampling capacitor from the capacitances read, and each OTA's noise is its
+input-referred density from `.noise` sampled over a noise bandwidth of 1/(4 tau): ngspice has no periodic noise
+analysis and its devices are silent in transient, so every noise figure is an estimate, and the bench says so in
+its output. The mismatch run draws every unit capacitor with the kit's sigma (0.01 / sqrt(W L in um2), 0.1% for a unit)
+around the extracted values, 200 circuits at once with a fixed seed. The SNDR routine (`python/sdadc/spectrum.py`) takes a
+Hann window over 65,536 samples, the tone's bins ±2 as signal and bins 0 to 2 out.
+
+The modulator bench runs the same model beside the transistors: at its own corner, mode and input, with its own
+block simulations (no noise, since the transistor run is noiseless, so no `.noise` runs), for the same 32 + 256
+cycles, and prints `model_gap_pct`, the difference of the two weighted bitstream means. The transistor bitstream
+itself is read where the decimator takes it: `bs` goes through the level shifter `ls_down` (a thick-oxide
+inverter on vddd, then a core inverter) on the corner's vddd, `bs_core` drives the kit's `sg13g2_dfrbp_1` as the
+decimator's input flip-flop, clocked in phase with `clk`, and each bit is read from `bs_core` at that clock's
+rise; the run fails unless the flip-flop's Q holds every bit.
+
+The planted fault `integ2_cs2_doubled` gives Cs2 four units a side in place of two, so c1 = 1: the model reads
+the capacitors as drawn, and the loop's SNDR at -3 dBFS falls to 48.9 dB in fast mode at tt (the fault's run in
+CI bee085f; `fails = "spec:sndr_fast"`).
 
 ### The drawn first integrator
 
@@ -199,8 +240,9 @@ less than 7% (note "CI time").
 A run that halts on a time step too small now goes on from its last saved state (saved every 8 clock cycles)
 with a breakpoint that shortens the step that failed, and is repeated from the start at reltol 8.5e-4, then
 7e-4, then 5e-4 only when that does not clear the halt (note "Fast-mode stop at ff_cold"). None of the sixteen
-runs of 7d747c0 halted; in that of 210a641 five did, eight times in all, and every one completed (the runs took
-1645 to 1972 s of CPU each). In the CI run of commit 8ad4c32, before this, five runs were repeated from the start,
+runs of 7d747c0 halted; in that of 210a641 five did, eight times in all, and in that of bee085f six did, 16 times
+in all, and every one completed (the transistor runs of 210a641 took 1645 to 1972 s of CPU each, those of bee085f
+1630 to 2490 s). In the CI run of commit 8ad4c32, before this, five runs were repeated from the start,
 and in that of commit 6a97722 one ff_cold run halted three times, late in the run, and took that CI past its
 120-minute limit.
 
@@ -211,4 +253,8 @@ offset samples and the bias runs that follow them. The CI run of commit 8ad4c32 
 landing CI of commit 166fc82 90 minutes, on the same bench before the saved states. The two waves of modulator
 runs set the CI time, and a slower hour of the machine moves it by a quarter (note "CI time"). The `.ci/run` of
 commit 7f7d40a took 6545 s (109 minutes), and that of commit 210a641, which adds the decimator and flow benches
-(the flow takes about 8 minutes on one core at the end of the run), 5858 s (98 minutes).
+(the flow takes about 8 minutes on one core at the end of the run), 5858 s (98 minutes). That of commit bee085f,
+which adds the model bench, the modulator's own block simulations for `model_gap_pct` and the model fault, took
+7721 s (129 minutes): the model benches ran beside the first wave, each modulator run took 3 to 10 minutes more,
+the flow took 278 s on every core, and the model fault's 21 minutes came after the rows (note "CI time", section
+"The model stage").
