@@ -38,7 +38,8 @@ covering test belongs to a later part of the work say so, and the missing part s
        kind models.
      - high
      - A second configuration of kind analog for ``integ1`` once it is drawn.
-     - Later part (layout). Listed in ``signoff/pending``.
+     - ``signoff/integ1.toml``: DRC with the kit's deck, LVS, and the settling row on the extracted netlist, with
+       the planted layout fault caught in LVS (SIGNOFF PASS in the CI of commit bee085f).
    * - R4
      - The settling budget ignored slewing at half the tail current and the input pair's gate capacitance,
        so the gm floor was too low.
