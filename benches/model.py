@@ -17,6 +17,7 @@ from sdadc.model import ModelError, run, sample_noise, simulate_mismatch  # noqa
 from sdadc.spectrum import (  # noqa: E402
     OSR,
     POINTS,
+    hann,
     inband_noise,
     reached_by,
     sndr_db,
@@ -47,7 +48,7 @@ def by_side(values):
 def inband_spectrum(bits):
     """Hann-windowed spectrum of the band in dBFS, a full-scale sine reading 0 dBFS in its peak bin."""
     points = bits.size
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    window = hann(points)
     spectrum = np.fft.rfft(bits * window)[:points // (2 * OSR)]
     with np.errstate(divide="ignore"):
         return 20 * np.log10(np.abs(spectrum) / (window.sum() / 2))

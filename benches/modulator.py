@@ -22,7 +22,14 @@ from sdadc import (
     rising_edges,
     setting,
 )
-from sdadc.blocks import BlockError, Corner, Runner, circuit_for_mode, loop_capacitors
+from sdadc.blocks import (
+    BlockError,
+    Corner,
+    Runner,
+    circuit_for_mode,
+    loop_capacitors,
+    spiceinit_text,
+)
 from sdadc.measure import captured_bits, model_gap_pct, register_disagreements
 from sdadc.model import ModelError
 from sdadc.model import run as run_model
@@ -34,7 +41,6 @@ ACCURATE_UNTIL = 3e-6
 DECK = "modulator.sp"
 SEGMENT = "segment-{}"
 SNAPSHOT = "snapshot-{}.bin"
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 STOP = re.compile(r"timestep too small", re.IGNORECASE)
 SAVED = re.compile(r"^modulator checkpoint (\d+)$", re.MULTILINE)
 # Once clocked the run saves ngspice's state (snsave) every CHECKPOINT_CYCLES clock cycles. The
@@ -196,17 +202,6 @@ def script_text(folder, segment, start, attempt, times, stop, period, breakpoint
                       f"echo modulator checkpoint {save}"]
     lines += ["resume", guard(stop - period / 100, data, vectors),
               f"wrdata {data} {' '.join(vectors)}", "rusage all", "quit"]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit_text():
-    osdi_dir = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        path = osdi_dir / name
-        if not path.is_file():
-            raise BenchFailure(f"no OSDI model {path}")
-        lines.append(f"osdi {path}")
     return "\n".join(lines) + "\n"
 
 

@@ -36,6 +36,11 @@ def band_bins(points, signal_bin, osr):
     return signal, noise
 
 
+def hann(points):
+    """Periodic Hann window of a record of points."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+
+
 def powers(bits, signal_bin=SIGNAL_BIN, osr=OSR):
     """Signal power and in-band noise power in FS^2, one pair for each row of bits.
 
@@ -53,7 +58,7 @@ def powers(bits, signal_bin=SIGNAL_BIN, osr=OSR):
     points = bits.shape[-1]
     signal, noise = band_bins(points, signal_bin, osr)
 
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    window = hann(points)
     spectrum = np.fft.rfft(bits * window, axis=-1)
     power = 2 * np.abs(spectrum) ** 2 / (points * np.sum(window ** 2))
     return power[..., signal].sum(axis=-1), power[..., noise].sum(axis=-1)
