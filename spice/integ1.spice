@@ -1,6 +1,6 @@
 * First integrator, b1 = a1 = 0.25
 .subckt integ1 vinp vinn outp outn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb vbp vbpc vbnc vbn vdd vss
++ dp dpb dn dnb rst rstb vbp vbpc vbnc vbn vdd vss
 
 * input plates: vin in p1d, DAC level in p2d
 xsip  inp  vinp  p1d p1db vdd vss tgate
@@ -61,6 +61,12 @@ xci1n14 sumn outn cap_cmim w=10u l=10u
 xci1n15 sumn outn cap_cmim w=10u l=10u
 
 * P-side charge enters the inverting input, so x1 = outp - outn gains +0.25 (vin - vdac)
+* power-up reset: summing nodes to vcmi, outputs to vcmo while rst is high
+xrsp sump vcmi rst rstb vdd vss tgate
+xrsn sumn vcmi rst rstb vdd vss tgate
+xrop outp vcmo rst rstb vdd vss tgate
+xron outn vcmo rst rstb vdd vss tgate
+
 xota sumn sump outp outn cmc vbp vbpc vbnc vbn vdd vss ota
 xcmfb outp outn cmc vcmo vbn p1 p1b p2 p2b vdd vss cmfb
 

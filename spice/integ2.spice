@@ -1,6 +1,6 @@
 * Second integrator, c1 = 0.5 and a2 = 0.25
 .subckt integ2 x1p x1n outp outn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb vbp vbpc vbnc vbn vdd vss
++ dp dpb dn dnb rst rstb vbp vbpc vbnc vbn vdd vss
 
 * Cs2 input plates: x1 in p1d, VCMO in p2d
 xsxp  ip  x1p  p1d p1db vdd vss tgate
@@ -41,6 +41,12 @@ xci2n0 sumn outn cap_cmim w=10u l=10u
 xci2n1 sumn outn cap_cmim w=10u l=10u
 xci2n2 sumn outn cap_cmim w=10u l=10u
 xci2n3 sumn outn cap_cmim w=10u l=10u
+
+* power-up reset: summing nodes to vcmi, outputs to vcmo while rst is high
+xrsp sump vcmi rst rstb vdd vss tgate
+xrsn sumn vcmi rst rstb vdd vss tgate
+xrop outp vcmo rst rstb vdd vss tgate
+xron outn vcmo rst rstb vdd vss tgate
 
 xota sumn sump outp outn cmc vbp vbpc vbnc vbn vdd vss ota2
 xcmfb outp outn cmc vcmo vbn p1 p1b p2 p2b vdd vss cmfb
