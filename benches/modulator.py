@@ -19,6 +19,7 @@ from sdadc import (
     measured_window,
     number,
     read_wrdata,
+    reference_settle_us,
     rising_edges,
     setting,
 )
@@ -59,7 +60,11 @@ ATTEMPTS = [(1e-4, 1e-3), (8.5e-5, 8.5e-4), (7e-5, 7e-4), (5e-5, 5e-4)]
 # ngspice's own errors, and snload's complaints about a saved state that does not fit the circuit
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|unable to read|but got -?\d+ for "
                      r"|size for vector", re.IGNORECASE)
-VECTORS = ["v(clk)", "v(bs)", "v(dclk)", "v(bs_core)", "v(q)", "i(vvdd)", "i(vvref)"]
+VECTORS = ["v(clk)", "v(bs)", "v(dclk)", "v(bs_core)", "v(q)", "i(vvdd)", "i(vvref)",
+           "v(xsdm.vcmi)", "v(xsdm.vcmo)", "v(xsdm.xint1.sump)", "v(xsdm.xint1.sumn)",
+           "v(xsdm.xint2.sump)", "v(xsdm.xint2.sumn)"]
+SUMMING = [("v(xsdm.xint1.sump)", "v(xsdm.xint1.sumn)"),
+           ("v(xsdm.xint2.sump)", "v(xsdm.xint2.sumn)")]
 BENCH_R = "bench_r"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BITSTREAM = "bitstream.txt"
@@ -408,6 +413,7 @@ def run():
         stale.unlink()
     # ngspice's counts carry over a reload, so the last segment's are those of the whole chain
     accepted = log_figure(log, r"Accepted timepoints\s*=\s*(\d+)", "accepted time points")
+    iterations = log_figure(log, r"Transient iterations\s*=\s*(\d+)", "Newton iterations")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     loop_cpu = children.ru_utime + children.ru_stime
 
@@ -422,6 +428,9 @@ def run():
     rises = rising_edges(time, wave["v(clk)"], vdd / 2)
     start, end = measured_window(rises)
     power = mean_power_mw(time, [(vdd, wave["i(vvdd)"]), (vref, wave["i(vvref)"])], start, end)
+    settle, settled = reference_settle_us(
+        time, wave["v(clk)"], wave["v(xsdm.vcmi)"], wave["v(xsdm.vcmo)"],
+        [(wave[positive], wave[negative]) for positive, negative in SUMMING], vdd, vref, POWER_UP)
 
     # model at the same corner, mode and input
     site = Corner(corner, header, netlist, vdd, vref, temp)
@@ -431,9 +440,15 @@ def run():
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"model_gap_pct = {gap:.6g}")
+    print(f"ref_settle_us = {settle:.6g}")
+    if not settled:
+        print("modulator: the reference nodes or the summing nodes are out of band at the end of "
+              "the run, so ref_settle_us is the whole record, a lower bound", file=sys.stderr)
     print(f"modulator: {accepted:.0f} accepted steps, {accepted / cycles:.1f} steps per cycle, "
           f"{loop_cpu:.1f} s cpu for the modulator's ngspice runs, {len(chain)} segment(s) in "
           f"the run used {describe(attempt)}", file=sys.stderr)
+    print(f"modulator: {iterations:.0f} Newton iterations, {iterations / cycles:.0f} a cycle, "
+          f"{loop_cpu / iterations * 1e3:.2f} ms of cpu an iteration", file=sys.stderr)
     print(f"modulator: the model's own mean error is {mean_error_pct(model, dcin):.4g}% FS",
           file=sys.stderr)
     print(f"modulator: the model's block runs took {sum(block_cpu.values()):.1f} s cpu ("

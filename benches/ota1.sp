@@ -37,7 +37,7 @@ x4 a b cu4
 .ends
 
 * p2 network: Cs1 to the summing node, integ2 sampling switch open
-xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi bias
+xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi arst arstb bias
 xotaa asp asn aop aon acmc avbp1 avbpc avbnc avbn vdd 0 ota
 vinjap aop axp dc 0 ac 0
 vinjan aon axn dc 0 ac 0
@@ -74,6 +74,11 @@ xcpa asp 0 cparasitic c=135f
 xcpb asn 0 cparasitic c=135f
 xcoa axp 0 cparasitic c=145f
 xcob axn 0 cparasitic c=145f
+* power-up reset switches, open
+xrsap asp avcmi lo hi vdd 0 tgate
+xrsan asn avcmi lo hi vdd 0 tgate
+xroap axp avcmo lo hi vdd 0 tgate
+xroan axn avcmo lo hi vdd 0 tgate
 
 xsw9 axp a2tp lo hi vdd 0 tgate
 xsw10 axn a2tn lo hi vdd 0 tgate
@@ -85,7 +90,7 @@ xsw13 a2bp avcmi hi lo vdd 0 tgate
 xsw14 a2bn avcmi hi lo vdd 0 tgate
 
 * p1 network: Cs1 samples the input, Cs2 samples the output
-xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi bias
+xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi brst brstb bias
 xotab bsp bsn bop bon bcmc bvbp1 bvbpc bvbnc bvbn vdd 0 ota
 vinjbp bop bxp dc 0 ac 0
 vinjbn bon bxn dc 0 ac 0
@@ -118,6 +123,11 @@ xcpbp bsp 0 cparasitic c=135f
 xcpbn bsn 0 cparasitic c=135f
 xcobp bxp 0 cparasitic c=145f
 xcobn bxn 0 cparasitic c=145f
+* power-up reset switches, open
+xrsbp bsp bvcmi lo hi vdd 0 tgate
+xrsbn bsn bvcmi lo hi vdd 0 tgate
+xrobp bxp bvcmo lo hi vdd 0 tgate
+xrobn bxn bvcmo lo hi vdd 0 tgate
 
 xsw29 bxp b2tp hi lo vdd 0 tgate
 xsw30 bxn b2tn hi lo vdd 0 tgate

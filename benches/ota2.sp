@@ -28,7 +28,7 @@ x2 a b cu2
 
 
 * p2 network: Cs2 and Ca2 on the summing node
-xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi bias
+xbiasa lp vref vdd 0 avbp1 avbp2 avbpc avbnc avbn avcmo avcmi arst arstb bias
 xotaa asp asn aop aon acmc avbp2 avbpc avbnc avbn vdd 0 ota2
 vinjap aop axp dc 0 ac 0
 vinjan aon axn dc 0 ac 0
@@ -68,9 +68,14 @@ xcpb asn 0 cparasitic c=10f
 * comparator inputs
 xcla axp 0 cparasitic c=30f
 xclb axn 0 cparasitic c=30f
+* power-up reset switches, open
+xrsap asp avcmi lo hi vdd 0 tgate
+xrsan asn avcmi lo hi vdd 0 tgate
+xroap axp avcmo lo hi vdd 0 tgate
+xroan axn avcmo lo hi vdd 0 tgate
 
 * p1 network: Ci2 alone, Cs2 and Ca2 sampling elsewhere
-xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi bias
+xbiasb lp vref vdd 0 bvbp1 bvbp2 bvbpc bvbnc bvbn bvcmo bvcmi brst brstb bias
 xotab bsp bsn bop bon bcmc bvbp2 bvbpc bvbnc bvbn vdd 0 ota2
 vinjbp bop bxp dc 0 ac 0
 vinjbn bon bxn dc 0 ac 0
@@ -93,6 +98,11 @@ xcpbn bsn 0 cparasitic c=10f
 
 xclbp bxp 0 cparasitic c=30f
 xclbn bxn 0 cparasitic c=30f
+* power-up reset switches, open
+xrsbp bsp bvcmi lo hi vdd 0 tgate
+xrsbn bsn bvcmi lo hi vdd 0 tgate
+xrobp bxp bvcmo lo hi vdd 0 tgate
+xrobn bxn bvcmo lo hi vdd 0 tgate
 
 .control
 op

@@ -9,9 +9,14 @@ First integrator settling, u = +FS against v = -1
 .include $ROOT/build/netlist/clkgen.spice
 .include $ROOT/build/netlist/comparator.spice
 
+* The clock starts at the end of the supply ramp. tready bounds the release of the power-up
+* reset at every corner, and the step follows it by four clocks or more, which the post script
+* checks against the release itself.
 .param tclk = {lp > 0.5 ? 781.25n : 195.3125n}
-.param nwarm = 16
-.param tstep0 = {tclk/2 + nwarm*tclk}
+.param tclock = 1u
+.param tready = 2.5u
+.param nready = {ceil((tready - tclock)/tclk)}
+.param tstep0 = {tclock + (nready + 4)*tclk}
 .param thold = {tstep0 + 0.75*tclk}
 .param tstop = {tstep0 + 0.5*tclk + 1.5u}
 
@@ -24,12 +29,13 @@ vlp lps 0 {lp*vdd}
 rlp lps lp 1k
 
 * clock, held low from the step cycle on so p2 stays closed
-vck ck 0 pulse(0 1 {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+vck ck 0 pulse(0 1 {tclock} 1n 1n {tclk/2-1n} {tclk})
 bclk clks 0 v = {vdd} * v(ck) * (time < {thold} ? 1 : 0)
 rclk clks clk 50
 
-* DAC decision alternates while warming up, v = 0 in the step cycle
-vvalt valt 0 pulse(0 1 {tclk/2+5n} 1n 1n {tclk-1n} {2*tclk})
+* DAC decision alternates while warming up, changing in the middle of p1, and v = 0 in the step
+* cycle
+vvalt valt 0 pulse(0 1 {tclock+tclk/4} 1n 1n {tclk-1n} {2*tclk})
 bv vs 0 v = {vdd} * v(valt) * (time < {tstep0} ? 1 : 0)
 rv vs v 1k
 
@@ -41,8 +47,8 @@ rinn vinns vinn 1k
 
 .include $ROOT/benches/integ1_chain.inc
 
-.save v(x1p) v(x1n) v(p2)
-.tran 0.2n {tstop} {tstep0} {tclk/400} uic
+.save v(x1p) v(x1n) v(p2) v(rst)
+.tran 0.2n {tstop} 0 {tclk/400} uic
 
 .control
 set wr_singlescale
@@ -50,6 +56,7 @@ set wr_vecnames
 run
 let vout = v(x1p) - v(x1n)
 let p2 = v(p2)
-wrdata settle.txt vout p2
+let rst = v(rst)
+wrdata settle.txt vout p2 rst
 .endc
 .end

@@ -352,7 +352,9 @@ def synthetic_transient(period=195.3125e-9, vdd=3.3, vref=1.2, a1=0.25, offset=1
         x1[here] = slew_then_settle(time[here], start, state1, target1 - state1, slew, tau1)
         x2[here] = slew_then_settle(time[here], start, state2, target2 - state2, slew, tau2)
         state1, state2 = target1, target2
-    wave = {"time": time, "p1": p1, "p2": p2, "x1": x1, "x2": x2, "dac": dac, "u": u}
+    # the power-up reset falls before the first clock
+    rst = vdd * edge(time, -period, period / 4)
+    wave = {"time": time, "p1": p1, "p2": p2, "x1": x1, "x2": x2, "dac": dac, "u": u, "rst": rst}
     return wave, period / 2 + step_cycle * period
 
 
@@ -367,6 +369,17 @@ def test_integ1_figures_known_answer():
     assert found["slew1"] == pytest.approx(5e7, rel=1e-2)
     assert found["slew2"] == pytest.approx(5e7, rel=1e-2)
     assert found["step1"] == pytest.approx(0.25 * (0.998 * 1.2 + 1e-3 + 1.2), rel=1e-2)
+
+
+@pytest.mark.parametrize("release", [None, 2.6])
+def test_integ1_figures_need_the_warm_up_after_the_release(release):
+    # never released, or released in the third cycle: the measured cycles begin one clock after it
+    period = 195.3125e-9
+    wave, step_start = synthetic_transient()
+    stay = wave["time"][-1] + period if release is None else release * period
+    wave["rst"] = 3.3 * edge(wave["time"], -period, stay)
+    with pytest.raises(BlockError):
+        integ1_figures(wave, 3.3, 1.2, 2e-4, step_start, period)
 
 
 def test_integ1_figures_need_the_step():
@@ -444,7 +457,7 @@ class HaltingRunner:
                                   f"time = 4.00595e-06, timestep = 9.7e-21", 4.00595e-6)
         folder = self.folder / name
         folder.mkdir()
-        (folder / "step.txt").write_text(" time p1 p2 x1 x2 dac u\n 0 0 0 0 0 0 0\n")
+        (folder / "step.txt").write_text(" time p1 p2 x1 x2 dac u rst\n 0 0 0 0 0 0 0 0\n")
         return folder, "Accepted timepoints = 321\n"
 
 

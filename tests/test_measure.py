@@ -20,10 +20,15 @@ from sdadc import (  # noqa: E402
     mean_error_pct,
     mean_power_mw,
     measured_window,
+    offset_after_release_v,
     offset_pct,
     read_wrdata,
+    reference_settle_us,
+    release_time,
     rising_edges,
+    settle_after_release_ns,
     settle_ns,
+    warm_end,
     weighted_mean,
 )
 
@@ -241,6 +246,102 @@ def test_offset_needs_17_falls():
         offset_pct(time, vout, p2, VDD)
 
 
+# Power-up reset and warm-up
+
+def reset_wave(release, cycles=8):
+    """p2 pulses every 200 ns from 100 ns, and a reset that falls at release (None: never)."""
+    starts = 100e-9 + 200e-9 * np.arange(cycles)
+    time, p2 = pulses(starts, 90e-9)
+    grid = np.union1d(np.arange(0, starts[-1] + 200e-9, 1e-9), time)
+    stay = grid[-1] + 1 if release is None else release
+    rst = VDD - resample(pulses([stay], 1.0), grid)
+    return grid, resample((time, p2), grid), rst
+
+
+def test_release_time_and_warm_end():
+    time, p2, rst = reset_wave(release=250e-9)
+    assert release_time(time, rst, VDD) == pytest.approx(250.5e-9, abs=1e-12)
+    # p2 falls at 190.5 ns + k 200 ns; the fourth after the release ends at 990.5 ns
+    assert warm_end(time, p2, rst, VDD) == pytest.approx(990.5e-9, abs=1e-12)
+    assert warm_end(time, p2, rst, VDD, clocks=1) == pytest.approx(390.5e-9, abs=1e-12)
+
+
+def test_reset_never_released():
+    time, p2, rst = reset_wave(release=None)
+    with pytest.raises(MeasureError, match="never released"):
+        release_time(time, rst, VDD)
+
+
+def test_reset_falling_again_after_a_glitch_counts_from_the_last_fall():
+    time, p2, rst = reset_wave(release=250e-9)
+    rst = np.maximum(rst, VDD * ((time > 600e-9) & (time < 650e-9)))
+    assert release_time(time, rst, VDD) == pytest.approx(650e-9, abs=1e-9)
+
+
+def test_warm_up_too_short():
+    time, p2, rst = reset_wave(release=1150e-9)
+    with pytest.raises(MeasureError, match="needed to warm up"):
+        warm_end(time, p2, rst, VDD)
+
+
+def reference_wave(vcmi_lag=0.0, vcmo_lag=0.0, summing_lag=0.0, summing_error=0.0):
+    """A 200 ns clock from 1 us; each quantity leaves its band until its lag after 1 us."""
+    nanoseconds = np.arange(10000)
+    time = nanoseconds * 1e-9
+    clock = VDD * ((nanoseconds >= 1000) & ((nanoseconds - 1000) % 200 < 100))
+    late = 1e-6
+
+    def settling(lag, error):
+        return np.where(time < late + lag, error, 0.0)
+
+    vcmi = 0.6 + settling(vcmi_lag, 0.05)
+    vcmo = VDD / 2 + settling(vcmo_lag, 0.1)
+    common = vcmi + settling(summing_lag, 0.02) + summing_error
+    return time, clock, vcmi, vcmo, [(common + 0.3, common - 0.3)]
+
+
+@pytest.mark.parametrize("lags, expected", [
+    ((2e-6, 0.0, 0.0), 2.0), ((0.0, 2.5e-6, 0.0), 2.5), ((0.5e-6, 1e-6, 3e-6), 3.0),
+    ((3e-6, 1e-6, 0.5e-6), 3.0),
+])
+def test_reference_settle_takes_the_last_to_settle(lags, expected):
+    time, clock, vcmi, vcmo, summing = reference_wave(*lags)
+    # readings 1 ns before each edge every 100 ns, which the sampled clock crosses half a ns
+    # early; the first in band after the lag
+    value, settled = reference_settle_us(time, clock, vcmi, vcmo, summing, VDD, 1.2, 1e-6)
+    assert settled
+    assert value == pytest.approx(expected + 0.1 - 1.5e-3, abs=1e-6)
+
+
+def test_reference_settle_bands():
+    # 4 mV of summing-node error is in band, 6 mV is not
+    time, clock, vcmi, vcmo, summing = reference_wave(summing_error=4e-3)
+    assert reference_settle_us(time, clock, vcmi, vcmo, summing, VDD, 1.2, 1e-6)[1]
+    time, clock, vcmi, vcmo, summing = reference_wave(summing_error=6e-3)
+    value, settled = reference_settle_us(time, clock, vcmi, vcmo, summing, VDD, 1.2, 1e-6)
+    assert not settled and value == pytest.approx(8.9 - 1.5e-3, abs=1e-6)
+
+
+def test_reference_settle_needs_the_clock():
+    time, clock, vcmi, vcmo, summing = reference_wave()
+    with pytest.raises(MeasureError):
+        reference_settle_us(time, np.zeros_like(time), vcmi, vcmo, summing, VDD, 1.2, 1e-6)
+
+
+def test_settle_after_release_needs_the_warm_up():
+    time, p2, rst = reset_wave(release=1150e-9)
+    vout = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        settle_after_release_ns(time, vout, p2, rst, VDD)
+
+
+@pytest.mark.parametrize("offset", [-6e-3, 3e-3])
+def test_offset_after_release_skips_the_warm_up(offset):
+    time, vout, p2 = offset_wave(offset, falls=24, first_jump=0.3)
+    rst = VDD - resample(pulses([50e-9], 1.0), time)
+    assert offset_after_release_v(time, vout, p2, rst, VDD) == pytest.approx(offset, abs=1e-9)
+
+
 # Post scripts
 
 def post(script, folder, vdd="3.3"):
@@ -250,18 +351,17 @@ def post(script, folder, vdd="3.3"):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("script, folder, name, value, tolerance", [
-    ("settle1_post.py", "settle", "settle_ns", 5 * math.log(2000), 0.02),
-    ("offset_post.py", "offset", "offset_pct", 0.5, 1e-4),
+@pytest.mark.parametrize("script, folder, expected, tolerance", [
+    ("settle1_post.py", "settle", {"settle_ns": 5 * math.log(2000)}, 0.02),
+    ("offset_post.py", "offset", {"offset_pct": 0.5, "offset_signed_pct": -0.5}, 1e-4),
 ])
-def test_post_prints_one_figure(script, folder, name, value, tolerance):
+def test_post_prints_its_figures(script, folder, expected, tolerance):
     result = post(script, CASES / folder)
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert len(lines) == 1
-    printed_name, printed_value = lines[0].split(" = ")
-    assert printed_name == name
-    assert float(printed_value) == pytest.approx(value, abs=tolerance)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert float(printed[name]) == pytest.approx(value, abs=tolerance)
 
 
 @pytest.mark.parametrize("script", ["settle1_post.py", "offset_post.py"])

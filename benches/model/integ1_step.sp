@@ -10,7 +10,8 @@
 
 * supplies and mode
 * The switched summing nodes have no DC solution, so the bench powers up from zero (uic), with
-* the clock held in p2 until tclock: a power-up without clock edges takes few steps.
+* the clock held in p2 until tclock: a power-up without clock edges takes few steps. The
+* power-up reset is released before tclock at every corner.
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvref vrefs 0 {vref}
 rvref vrefs vref 100
@@ -27,12 +28,12 @@ rclk clks clk 50
 vv vs 0 pwl(@DECISIONS@)
 rv vs v 1k
 
-* input at -FS/2 for the first clocked cycle, so that x1, which the DAC at -vref in the held p2
-* of power-up leaves at +a1 vref, then alternates about zero (+-a1 vref / 2) as in the running
-* loop; at its common mode after; +FS from the p2 before the step cycle
+* The reset leaves x1 at zero, so the input sits at +FS/2 for the first clocked cycle, after
+* which x1 alternates about zero (+-a1 vref / 2) as in the running loop; at its common mode
+* after; +FS from the p2 before the step cycle
 .param tcentre={tclock+0.75*tclk}
-vinps vinps 0 pwl(0 0.3 {tcentre} 0.3 {tcentre+1n} 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 1.2)
-vinns vinns 0 pwl(0 0.9 {tcentre} 0.9 {tcentre+1n} 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 0)
+vinps vinps 0 pwl(0 0.9 {tcentre} 0.9 {tcentre+1n} 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 1.2)
+vinns vinns 0 pwl(0 0.3 {tcentre} 0.3 {tcentre+1n} 0.6 {tstep0-tclk/4} 0.6 {tstep0-tclk/4+1n} 0)
 rinp vinps vinp 1k
 rinn vinns vinn 1k
 
@@ -43,7 +44,7 @@ rinn vinns vinn 1k
 vdense dense 0 pwl(@DENSE@)
 rdense dense 0 1meg
 
-.save v(x1p) v(x1n) v(x2p) v(x2n) v(p1) v(p2) v(v) v(vinps) v(vinns)
+.save v(x1p) v(x1n) v(x2p) v(x2n) v(p1) v(p2) v(v) v(vinps) v(vinns) v(rst)
 .tran {tclk/1000} {tstop} 0 {tclk/@STEPS_PER_CYCLE@} uic
 
 .control
@@ -66,7 +67,8 @@ let u = v(vinps) - v(vinns)
 let p1 = v(p1)
 let p2 = v(p2)
 let dac = v(v)
-wrdata step.txt p1 p2 x1 x2 dac u
+let rst = v(rst)
+wrdata step.txt p1 p2 x1 x2 dac u rst
 rusage accept
 echo block done
 .endc

@@ -19,7 +19,7 @@ xc a b cap_cmim w=10u l=10u
 * integrator in its integrating phase, without switches
 * A fully-on switch can read negative noise in this kit, so the sampling capacitors return
 * straight to VCMI and the CMFB holds with its p2 switches off.
-xbias lp vref vdd 0 vbp1 vbp2 vbpc vbnc vbn vcmo vcmi bias
+xbias lp vref vdd 0 vbp1 vbp2 vbpc vbnc vbn vcmo vcmi rst rstb bias
 xota ip in outp outn cmc @VBP@ vbpc vbnc vbn vdd 0 @OTA@
 xcmfb outp outn cmc vcmo vbn hi lo lo hi vdd 0 cmfb
 vnoise ip sp dc 0 ac 1

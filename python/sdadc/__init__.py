@@ -7,6 +7,7 @@ from .measure import (
     MEASURED_CYCLES,
     OFFSET_CYCLES,
     SETTLE_CYCLES,
+    WARM_CLOCKS,
     MeasureError,
     bitstream,
     falling_edges,
@@ -14,9 +15,14 @@ from .measure import (
     mean_error_pct,
     mean_power_mw,
     measured_window,
+    offset_after_release_v,
     offset_pct,
+    reference_settle_us,
+    release_time,
     rising_edges,
+    settle_after_release_ns,
     settle_ns,
+    warm_end,
     weighted_mean,
 )
 from .waveform import WaveformError, read_wrdata

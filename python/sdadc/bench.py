@@ -25,17 +25,18 @@ def number(name):
         raise BenchError(f"{name} is not a number: {text!r}") from None
 
 
-def post(figure, data_file, measure):
-    """Print 'figure = value' from a deck's vout and p2 record; return the exit code."""
+def post(data_file, vectors, measure):
+    """Print each figure of measure(wave, vdd), a dict, as 'name = value'; return the exit code."""
     try:
         vdd = number("SIGNOFF_VDD")
-        wave = read_wrdata(Path(setting("SIGNOFF_DIR")) / data_file, ["vout", "p2"])
-        value = measure(wave["time"], wave["vout"], wave["p2"], vdd)
+        wave = read_wrdata(Path(setting("SIGNOFF_DIR")) / data_file, vectors)
+        figures = measure(wave, vdd)
     except (OSError, ValueError) as error:
-        print(f"{figure}: {error}", file=sys.stderr)
+        print(f"{data_file}: {error}", file=sys.stderr)
         return 1
 
-    print(f"{figure} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import WARM_CLOCKS, MeasureError, release_time
 from .model import Circuit, loop
 from .netlist import integ1_capacitors, integ2_capacitors
 from .waveform import read_wrdata
@@ -444,7 +445,7 @@ def charge_transfer(index, increments, dac, leak, vref, at):
 # integ1 transient
 
 MEASURED_CYCLES = 8
-POWER_UP_UNTIL = 2e-6  # s, clock held and the deck's reltol until then
+POWER_UP_UNTIL = 2.5e-6  # s, clock held and the deck's reltol until then; the reset is released by then
 DENSE = 200  # breakpoints a clock period in the two step cycles' p2
 DENSE_MARGIN = 5e-9  # s
 FULL_SCALE_STEP = 1.2  # V, differential input of the step cycles
@@ -462,7 +463,7 @@ class Schedule:
     warm_cycles: int
 
 
-STEP_SCHEDULE = Schedule(clocked=1e-3, steps_per_cycle=100, warm_cycles=12)
+STEP_SCHEDULE = Schedule(clocked=1e-3, steps_per_cycle=100, warm_cycles=WARM_CLOCKS)
 # The SG13G2 transistors sometimes stop a transient on a time step too small (at ff_cold in
 # low-power mode, 3.2 us in). The step run is then repeated with the clocked cycles at these
 # tighter tolerances, as the modulator bench does.
@@ -566,7 +567,7 @@ def integ1_step(runner, lp, leak, schedule=STEP_SCHEDULE):
                          f"at {tighter}")
             values["RELTOL_CLOCKED"] = tighter
             name = f"integ1_step_lp{lp}_reltol{tighter}"
-    wave = read_wrdata(folder / "step.txt", ["p1", "p2", "x1", "x2", "dac", "u"])
+    wave = read_wrdata(folder / "step.txt", ["p1", "p2", "x1", "x2", "dac", "u", "rst"])
     result = integ1_figures(wave, corner.vdd, corner.vref, leak, step_start, period)
     accepted = ACCEPTED.findall(log)
     if len(accepted) != 1:
@@ -591,6 +592,14 @@ def integ1_figures(wave, vdd, vref, leak, step_start, period):
 
     # the input steps in the p2 before the step cycle, which kicks that cycle
     measured = np.arange(step - 1 - MEASURED_CYCLES, step - 1)
+    try:
+        release = release_time(time, wave["rst"], vdd)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+    warm = np.count_nonzero(rises[:measured[0]] > release)
+    if warm < WARM_CLOCKS:
+        raise BlockError(f"{warm} cycles between the reset's release and the measured ones, "
+                         f"{WARM_CLOCKS} needed")
     if np.any(np.abs(inputs[measured]) > 1e-3):
         raise BlockError("the input is off its common mode in the measured cycles")
     if dac[step] != -1 or dac[step + 1] != -1:

@@ -6,6 +6,10 @@ SAMPLE_LEAD = 1e-9
 SETTLE_BAND = 5e-4
 FINAL_FRACTION = 0.05
 OFFSET_CYCLES = 16
+WARM_CLOCKS = 4  # cycles of integ1 between the reset's release and a measurement
+VCMI_BAND = 5e-3  # V about VREF/2
+VCMO_BAND = 20e-3  # V about VDD/2
+SUMMING_BAND = 5e-3  # V, summing-node common mode about VCMI
 CHARGE_GAIN = 0.25  # Cs1 / Ci1
 FULL_SCALE = 1.2
 
@@ -158,10 +162,72 @@ def settle_ns(time, vout, p2, vdd, start=0.0):
     return max(settled - rise, 0.0) * 1e9
 
 
+# Power-up reset
+
+def release_time(time, rst, vdd):
+    """Last fall of the power-up reset through vdd / 2, after which it must stay low."""
+    level = vdd / 2
+    falls = falling_edges(time, rst, level)
+    if not falls.size or rst[-1] >= level:
+        raise MeasureError("the power-up reset is never released")
+    return float(falls[-1])
+
+
+def warm_end(time, p2, rst, vdd, clocks=WARM_CLOCKS):
+    """The p2 fall that ends the clocks-th cycle after the reset's release."""
+    release = release_time(time, rst, vdd)
+    falls = falling_edges(time, p2, vdd / 2)
+    falls = falls[falls > release]
+    if falls.size < clocks:
+        raise MeasureError(f"{falls.size} p2 falls after the reset's release, {clocks} needed "
+                           f"to warm up")
+    return float(falls[clocks - 1])
+
+
+def reference_settle_us(time, clock, vcmi, vcmo, summing, vdd, vref, start):
+    """Time in us from start until VCMI, VCMO and the summing-node common modes stay in band.
+
+    summing holds the (p, n) pairs of summing nodes. Every node is read SAMPLE_LEAD before each
+    clock edge after start, where it has settled from the edge before. Returns the time and
+    whether the last reading is in band; if it is not, the time is that of the whole record,
+    a lower bound.
+    """
+    level = vdd / 2
+    edges = np.sort(np.concatenate((rising_edges(time, clock, level),
+                                    falling_edges(time, clock, level))))
+    when = edges[edges - SAMPLE_LEAD > start] - SAMPLE_LEAD
+    if when.size < 2:
+        raise MeasureError("fewer than two clock edges after the supply ramp")
+    inputs = np.interp(when, time, vcmi)
+    inside = np.abs(inputs - vref / 2) <= VCMI_BAND
+    inside &= np.abs(np.interp(when, time, vcmo) - vdd / 2) <= VCMO_BAND
+    for positive, negative in summing:
+        common = (np.interp(when, time, positive) + np.interp(when, time, negative)) / 2
+        inside &= np.abs(common - inputs) <= SUMMING_BAND
+    if not inside[-1]:
+        return (when[-1] - start) * 1e6, False
+    outside = np.flatnonzero(~inside)
+    settled = when[outside[-1] + 1] if outside.size else when[0]
+    return (settled - start) * 1e6, True
+
+
+def settle_after_release_ns(time, vout, p2, rst, vdd):
+    """settle_ns of the last p2, which must begin after the warm-up."""
+    rises = rising_edges(time, p2, vdd / 2)
+    if not rises.size:
+        raise MeasureError("p2 never rises")
+    if rises[-1] < warm_end(time, p2, rst, vdd):
+        raise MeasureError("the step's p2 begins before the warm-up after the reset's release ends")
+    return settle_ns(time, vout, p2, vdd, start=float(np.nextafter(rises[-1], -np.inf)))
+
+
 # Offset
 
-def input_offset_v(time, vout, p2, vdd):
+def input_offset_v(time, vout, p2, vdd, start=None):
+    """Offset from the ramp of vout over OFFSET_CYCLES p2 falls, the first at start or after."""
     falls = falling_edges(time, p2, vdd / 2)
+    if start is not None:
+        falls = falls[falls >= start]
     if falls.size < OFFSET_CYCLES + 1:
         raise MeasureError(f"{falls.size} p2 falls, {OFFSET_CYCLES + 1} needed")
     before, after = np.interp(falls[[0, OFFSET_CYCLES]], time, vout)
@@ -170,3 +236,8 @@ def input_offset_v(time, vout, p2, vdd):
 
 def offset_pct(time, vout, p2, vdd):
     return abs(input_offset_v(time, vout, p2, vdd)) / FULL_SCALE * 100
+
+
+def offset_after_release_v(time, vout, p2, rst, vdd):
+    """Signed input offset in V over the cycles that follow the warm-up."""
+    return input_offset_v(time, vout, p2, vdd, start=warm_end(time, p2, rst, vdd))
