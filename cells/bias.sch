@@ -15,6 +15,8 @@ C {opin.sym} -400 -60 0 0 {name=p8 lab=vbnc}
 C {opin.sym} -400 -40 0 0 {name=p9 lab=vbn}
 C {opin.sym} -400 -20 0 0 {name=p10 lab=vcmo}
 C {opin.sym} -400 0 0 0 {name=p11 lab=vcmi}
+C {opin.sym} -400 20 0 0 {name=p12 lab=rst}
+C {opin.sym} -400 40 0 0 {name=p13 lab=rstb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pgate}
@@ -175,16 +177,16 @@ C {lab_pin.sym} 1460 1040 0 1 {name=l112 lab=vdd}
 T {long diode} 1380 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1800 1040 0 0 {name=R2 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1010 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1800 1070 0 1 {name=l114 lab=vcmo}
+C {lab_pin.sym} 1800 1070 0 1 {name=l114 lab=vcmo_tap}
 T {3.3 uA divider} 1740 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R3 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1270 0 1 {name=l115 lab=vcmo}
+C {lab_pin.sym} 0 1270 0 1 {name=l115 lab=vcmo_tap}
 C {lab_pin.sym} 0 1330 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/rhigh.sym} 360 1300 0 0 {name=R4 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 1270 0 1 {name=l117 lab=vref}
-C {lab_pin.sym} 360 1330 0 1 {name=l118 lab=vcmi}
+C {lab_pin.sym} 360 1330 0 1 {name=l118 lab=vcmi_tap}
 C {sg13g2_pr/rhigh.sym} 720 1300 0 0 {name=R5 w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1270 0 1 {name=l119 lab=vcmi}
+C {lab_pin.sym} 720 1270 0 1 {name=l119 lab=vcmi_tap}
 C {lab_pin.sym} 720 1330 0 1 {name=l120 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1080 1300 0 0 {name=C2 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1270 0 1 {name=l121 lab=vcmo}
@@ -211,3 +213,129 @@ C {lab_pin.sym} 1080 1590 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 1560 0 0 {name=C9 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1530 0 1 {name=l135 lab=vcmi}
 C {lab_pin.sym} 1440 1590 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=M28 l=2u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l137 lab=cmo_tail}
+C {lab_pin.sym} -20 1820 0 0 {name=l138 lab=ngate}
+C {lab_pin.sym} 20 1850 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 20 1820 0 1 {name=l140 lab=vss}
+T {tail 3x core, 7.5 uA} -60 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1820 0 0 {name=M29 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1790 0 1 {name=l141 lab=cmo_mirror}
+C {lab_pin.sym} 340 1820 0 0 {name=l142 lab=vcmo_tap}
+C {lab_pin.sym} 380 1850 0 1 {name=l143 lab=cmo_tail}
+C {lab_pin.sym} 380 1820 0 1 {name=l144 lab=vss}
+T {NMOS pair for VDD/2 in} 300 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1820 0 0 {name=M30 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1790 0 1 {name=l145 lab=vcmo}
+C {lab_pin.sym} 700 1820 0 0 {name=l146 lab=cmo_sense}
+C {lab_pin.sym} 740 1850 0 1 {name=l147 lab=cmo_tail}
+C {lab_pin.sym} 740 1820 0 1 {name=l148 lab=vss}
+T {3x M29, triples slew up} 660 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1820 0 0 {name=M31 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1790 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1060 1820 0 0 {name=l150 lab=cmo_mirror}
+C {lab_pin.sym} 1100 1850 0 1 {name=l151 lab=cmo_mirror}
+C {lab_pin.sym} 1100 1820 0 1 {name=l152 lab=vdd}
+T {2 um, gain and phase} 1020 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1820 0 0 {name=M32 l=2u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1790 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1420 1820 0 0 {name=l154 lab=cmo_mirror}
+C {lab_pin.sym} 1460 1850 0 1 {name=l155 lab=vcmo}
+C {lab_pin.sym} 1460 1820 0 1 {name=l156 lab=vdd}
+T {3x M31, matches M30} 1380 1740 0 0 0.2 0.2 {}
+C {vsource.sym} 1800 1820 0 0 {name=V1 value=0}
+C {lab_pin.sym} 1800 1790 0 1 {name=l157 lab=vcmo}
+C {lab_pin.sym} 1800 1850 0 1 {name=l158 lab=cmo_sense}
+T {loop probe, 0 V} 1740 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=M33 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} -20 2080 0 0 {name=l160 lab=pgate}
+C {lab_pin.sym} 20 2110 0 1 {name=l161 lab=cmi_tail}
+C {lab_pin.sym} 20 2080 0 1 {name=l162 lab=vdd}
+T {tail 4x core, 10 uA} -60 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 2080 0 0 {name=M34 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2050 0 1 {name=l163 lab=cmi_tail}
+C {lab_pin.sym} 340 2080 0 0 {name=l164 lab=vcmi_tap}
+C {lab_pin.sym} 380 2110 0 1 {name=l165 lab=cmi_mirror}
+C {lab_pin.sym} 380 2080 0 1 {name=l166 lab=cmi_tail}
+T {PMOS pair for 0.6 V in} 300 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2080 0 0 {name=M35 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2050 0 1 {name=l167 lab=cmi_tail}
+C {lab_pin.sym} 700 2080 0 0 {name=l168 lab=cmi_sense}
+C {lab_pin.sym} 740 2110 0 1 {name=l169 lab=vcmi}
+C {lab_pin.sym} 740 2080 0 1 {name=l170 lab=cmi_tail}
+T {3x M34, triples sinking} 660 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2080 0 0 {name=M36 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2050 0 1 {name=l171 lab=cmi_mirror}
+C {lab_pin.sym} 1060 2080 0 0 {name=l172 lab=cmi_mirror}
+C {lab_pin.sym} 1100 2110 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1100 2080 0 1 {name=l174 lab=vss}
+T {wide, VGS near 0.6 V} 1020 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2080 0 0 {name=M37 l=2u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2050 0 1 {name=l175 lab=vcmi}
+C {lab_pin.sym} 1420 2080 0 0 {name=l176 lab=cmi_mirror}
+C {lab_pin.sym} 1460 2110 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 1460 2080 0 1 {name=l178 lab=vss}
+T {3x M36, matches M35} 1380 2000 0 0 0.2 0.2 {}
+C {vsource.sym} 1800 2080 0 0 {name=V2 value=0}
+C {lab_pin.sym} 1800 2050 0 1 {name=l179 lab=vcmi}
+C {lab_pin.sym} 1800 2110 0 1 {name=l180 lab=cmi_sense}
+T {loop probe, 0 V} 1740 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=M38 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} -20 2340 0 0 {name=l182 lab=pgate}
+C {lab_pin.sym} 20 2370 0 1 {name=l183 lab=timer}
+C {lab_pin.sym} 20 2340 0 1 {name=l184 lab=vdd}
+T {half core, charges timer} -60 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2340 0 0 {name=C10 model=cap_cmim w=26u l=27u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 2310 0 1 {name=l185 lab=timer}
+C {lab_pin.sym} 360 2370 0 1 {name=l186 lab=vss}
+T {sets the release time} 300 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2340 0 0 {name=M39 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2310 0 1 {name=l187 lab=timer}
+C {lab_pin.sym} 700 2340 0 0 {name=l188 lab=kick}
+C {lab_pin.sym} 740 2370 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 740 2340 0 1 {name=l190 lab=vss}
+T {clears timer until running} 660 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 2340 0 0 {name=M40 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 2310 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 1060 2340 0 0 {name=l192 lab=timer}
+C {lab_pin.sym} 1100 2370 0 1 {name=l193 lab=hold}
+C {lab_pin.sym} 1100 2340 0 1 {name=l194 lab=vdd}
+T {trips near mid-rail} 1020 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2340 0 0 {name=M41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 2310 0 1 {name=l195 lab=hold}
+C {lab_pin.sym} 1420 2340 0 0 {name=l196 lab=timer}
+C {lab_pin.sym} 1460 2370 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 1460 2340 0 1 {name=l198 lab=vss}
+T {trips near mid-rail} 1380 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2340 0 0 {name=M42 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2310 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 1780 2340 0 0 {name=l200 lab=hold}
+C {lab_pin.sym} 1820 2370 0 1 {name=l201 lab=timer}
+C {lab_pin.sym} 1820 2340 0 1 {name=l202 lab=vdd}
+T {weak snap, latches release} 1740 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=M43 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} -20 2600 0 0 {name=l204 lab=hold}
+C {lab_pin.sym} 20 2630 0 1 {name=l205 lab=rstb}
+C {lab_pin.sym} 20 2600 0 1 {name=l206 lab=vdd}
+T {drives 150 fF in ns} -60 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 2600 0 0 {name=M44 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2570 0 1 {name=l207 lab=rstb}
+C {lab_pin.sym} 340 2600 0 0 {name=l208 lab=hold}
+C {lab_pin.sym} 380 2630 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 380 2600 0 1 {name=l210 lab=vss}
+T {drives 150 fF in ns} 300 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2600 0 0 {name=M45 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 2570 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 700 2600 0 0 {name=l212 lab=rstb}
+C {lab_pin.sym} 740 2630 0 1 {name=l213 lab=rst}
+C {lab_pin.sym} 740 2600 0 1 {name=l214 lab=vdd}
+T {drives 150 fF in ns} 660 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2600 0 0 {name=M46 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2570 0 1 {name=l215 lab=rst}
+C {lab_pin.sym} 1060 2600 0 0 {name=l216 lab=rstb}
+C {lab_pin.sym} 1100 2630 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 1100 2600 0 1 {name=l218 lab=vss}
+T {drives 150 fF in ns} 1020 2520 0 0 0.2 0.2 {}
