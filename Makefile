@@ -31,7 +31,7 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	@touch $@
 
-pytest: venv
+pytest: venv layout
 	$(VENV)/bin/python -m pytest -q tests
 
 # Both configurations run at once and print their reports one after the other. The drawn integrator's

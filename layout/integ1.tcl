@@ -116,30 +116,46 @@ proc stub {x y dir} {
     }
 }
 
+# The summing nets take the trunks nearest the cells, mirrored about vcmi and
+# between vss guards, so every other bus crosses both sides alike. Their
+# trunks are 1.2 um apart, the others 0.8 um.
 set trunks {}
+set group {guard inp sp sump vcmi sumn sn inn vss}
 proc trunk {net} {
-    global trunks trunk_x x0
+    global trunks trunk_x trunk_next group x0
+    if {![info exists trunk_next]} {set trunk_next [expr {$x0 - 2.0}]}
     if {![info exists trunk_x($net)]} {
-        set trunk_x($net) [expr {$x0 - 2.0 - [llength $trunks] * 0.8}]
+        set trunk_x($net) $trunk_next
+        set trunk_next [expr {$trunk_next - ($net in $group ? 1.2 : 0.8)}]
         lappend trunks $net
     }
     return $trunk_x($net)
 }
 
+# A bus of the summing group starts at the farther trunk of its pair, so
+# both sides have the same length and cross the same trunks.
 proc bus {net y xmax} {
-    global trunk_y
+    global trunk_y pairs group
     set xt [trunk $net]
-    rect m3 [expr {$xt - 0.2}] [expr {$y - 0.15}] [expr {$xmax + 0.2}] [expr {$y + 0.15}]
+    set xs $xt
+    set index [lsearch $pairs $net]
+    if {$net in $group && $index >= 0} {
+        set xs [expr {min($xt, [trunk [lindex $pairs [expr {$index ^ 1}]]])}]
+    }
+    rect m3 [expr {$xs - 0.2}] [expr {$y - 0.15}] [expr {$xmax + 0.2}] [expr {$y + 0.15}]
     via 3 $xt $y
     lappend trunk_y($net) $y
 }
 
 # Routes the pins of one row to buses that start at y0 and step by dy.
+# A vss entry of first with no pins of its own, or a second vss entry, is a
+# shield bus across the row. The buses of a pair are drawn to the same length.
+set pairs {inp inn sp sn sump sumn outp outn vinp vinn foldp foldn}
 proc route {dir y0 dy limit {first {}}} {
-    global pins
+    global pins pairs
     set order {}
     foreach net $first {
-        if {[lsearch -index 0 $pins($dir) $net] >= 0} {lappend order $net}
+        if {$net eq "vss" || [lsearch -index 0 $pins($dir) $net] >= 0} {lappend order $net}
     }
     foreach p $pins($dir) {
         lassign $p net x y
@@ -157,10 +173,23 @@ proc route {dir y0 dy limit {first {}}} {
         via 3 $x $yb
         set xmax($net) [expr {[info exists xmax($net)] ? max($xmax($net), $x) : $x}]
     }
+    foreach {a b} $pairs {
+        if {[info exists xmax($a)] && [info exists xmax($b)]} {
+            set xmax($a) [expr {max($xmax($a), $xmax($b))}]
+            set xmax($b) $xmax($a)
+        }
+    }
+    set right [tcl::mathfunc::max {*}$xs]
+    set index 0
     foreach net $order {
-        set yb [expr {$y0 + [lsearch $order $net] * $dy}]
+        set yb [expr {$y0 + $index * $dy}]
         if {($dy > 0 && $yb > $limit) || ($dy < 0 && $yb < $limit)} {error "channel full at $net: $order"}
-        bus $net $yb $xmax($net)
+        if {[info exists xmax($net)] && [lsearch $order $net] == $index} {
+            bus $net $yb $xmax($net)
+        } else {
+            bus $net $yb $right
+        }
+        incr index
     }
     set pins($dir) {}
 }
@@ -238,15 +267,20 @@ proc fet {type x y w l nf d s g} {
 }
 
 set x0 0
+foreach net $group {trunk $net}
 
-# switches: ten of integ1, eight of the CMFB
+# switches: seven of integ1 side p, the same seven of side n, eight of the CMFB
+# Side n repeats side p with dp and dn exchanged, as in the schematic, so each
+# pin has the mirror image of its neighbours on the other side. The input
+# switches come last, so every gate bus runs past the summing pins.
 set yn 12.0
 set yp 18.5
 set x [expr {$x0 + 3.0}]
 foreach {a b en enb} {
-    inp vinp p1d p1db  inp vref dp dpb  inp vss dn dnb
+    outp vcmo rst rstb  sp vcmi p1 p1b  sp sump p2 p2b  sump vcmi rst rstb
+    inp vinp p1d p1db  inp vss dn dnb  inp vref dp dpb
+    outn vcmo rst rstb  sn vcmi p1 p1b  sn sumn p2 p2b  sumn vcmi rst rstb
     inn vinn p1d p1db  inn vss dp dpb  inn vref dn dnb
-    sp vcmi p1 p1b  sp sump p2 p2b  sn vcmi p1 p1b  sn sumn p2 p2b
 } {
     tgate $x $a $b $en $enb 3 4 2
     set x [expr {$x + 4.0}]
@@ -261,12 +295,14 @@ foreach {a b en enb} {
 set xend [expr {$x - 1.0}]
 rect nwell [expr {$x0 + 0.5}] [expr {$yp - 3.0}] [expr {$xend + 0.5}] [expr {$yp + 4.6}]
 tap vss p [expr {$yn - 3.0}] $x0 $xend
+stack [trunk guard] [expr {$yn - 3.0}] 1 4
+lappend trunk_y(guard) [expr {$yn - 3.0}]
 tap vdd n [expr {$yp + 3.6}] [expr {$x0 + 1.2}] [expr {$xend - 0.2}]
 route down [expr {$yn - 4.5}] -0.7 0.5
 set ytop [expr {$yp + 5.4}]
 route up $ytop 0.7 [expr {$ytop + 18.0}] {
-    p1db dpb dnb p1b p2b vss vinp inp vref inn vinn sp vcmi sn sump vcmo sumn vbn
-    cmfb_topp cmfb_botp cmfb_topn cmfb_botn outp cmc outn
+    p1db dpb dnb p1b p2b rstb vref vinp inp sp sump vcmi sumn sn inn vinn vss
+    vcmo vbn cmfb_topp cmfb_botp cmfb_topn cmfb_botn outp cmc outn
 }
 
 # CMFB sense and refresh capacitors, plates brought down on Metal4
@@ -325,7 +361,7 @@ tap tail n [expr {$yq + 6.4}] [expr {$x0 + 4.7}] [expr {$xend + 0.3}]
 route down [expr {$yq - 7.3}] -0.7 [expr {$ytop + 4.3}]
 set ytop [expr {$yq + 8.2}]
 set yv [expr {$ytop + 14.0}]
-route up $ytop 0.7 [expr {$yv - 10.0}]
+route up $ytop 0.7 [expr {$yv - 10.0}] {vss sump tail sumn vss}
 
 # OTA sources and tops on vdd
 set x [expr {$x0 + 4.0}]
@@ -345,10 +381,14 @@ tap vdd n [expr {$yv + 3.3}] [expr {$x0 + 2.7}] [expr {$xend + 0.3}]
 route down [expr {$yv - 3.8}] -0.7 [expr {$yq + 8.2 + 3.0}]
 
 # unit array: 8 x 5 units inside a ring of dummies, pitch 13 um by 20 um
-# Rows from the bottom are Ci1 p, Ci1 n, Cs1, Ci1 n, Ci1 p, and Cs1 alternates
-# n p n p p n p n, so each capacitor has its centroid at the array's centre.
+# Rows from the bottom are Ci1 p, Ci1 n, Cs1, Ci1 n, Ci1 p, and Cs1 runs
+# p n n p n p p n, so each capacitor has its centroid at the array's centre
+# and each side has one unit beside the dummies.
 # Top plates reach Metal6 lines in the channels, bottom plates Metal5 lines,
 # and every line leaves on Metal4 under the left column of dummies.
+# Both Ci1 channels hold the two sides, outp sump sumn outn from the outer
+# row inwards, and Cs1 sends side p down and side n up, so each summing line has
+# its mirror image on the other side. Every line runs the full width.
 set xa [expr {$x0 + 14.0}]
 set ya [expr {$yv + 16.0}]
 proc unit {column row} {
@@ -356,21 +396,22 @@ proc unit {column row} {
     return [list [expr {$xa + $column * 13.0}] [expr {$ya + $row * 20.0}]]
 }
 set roles {
-    1 {sump outp down up}  2 {sumn outn down up}
-    4 {sumn outn up down}  5 {sump outp up down}
+    1 {sump outp up up}  2 {sumn outn down down}
+    4 {sumn outn up up}  5 {sump outp down down}
 }
 set xgap [expr {$xa + 6.5}]
 set xexit [expr {$xa - 10.0}]
+set xlast [lindex [unit 8 0] 0]
 for {set row 0} {$row < 7} {incr row} {
     for {set column 0} {$column < 10} {incr column} {
         lassign [unit $column $row] x y
         cmim $x $y 10
         if {$row == 0 || $row == 6 || $column == 0 || $column == 9} continue
         if {$row == 3} {
-            if {[lsearch {2 4 5 7} $column] >= 0} {
-                set role {sp inp up up}
+            if {[lsearch {1 4 6 7} $column] >= 0} {
+                set role {sp inp down down}
             } else {
-                set role {sn inn down down}
+                set role {sn inn up up}
             }
         } else {
             set role [dict get $roles $row]
@@ -378,8 +419,8 @@ for {set row 0} {$row < 7} {incr row} {
         lassign $role top bot topdir botdir
         # top plate to the Metal6 line in the channel
         set sign [expr {$topdir eq "up" ? 1 : -1}]
-        rect m6 [expr {$x - 1.0}] [expr {$y + $sign * 4.0}] [expr {$x + 1.0}] [expr {$y + $sign * 10.0}]
-        lappend lines(m6,[snap [expr {$y + $sign * 10.0}]]) $top $x
+        rect m6 [expr {$x - 1.0}] [expr {$y + $sign * 4.0}] [expr {$x + 1.0}] [expr {$y + $sign * 8.2}]
+        lappend lines(m6,[snap [expr {$y + $sign * 8.2}]]) $top $x
         # bottom plate to the Metal5 line next to it
         set sign [expr {$botdir eq "up" ? 1 : -1}]
         rect m5 [expr {$x - 2.0}] [expr {$y + $sign * 5.0}] [expr {$x + 2.0}] [expr {$y + $sign * 7.0}]
@@ -389,15 +430,14 @@ for {set row 0} {$row < 7} {incr row} {
 foreach key [lsort [array names lines]] {
     lassign [split $key ,] layer y
     set net [lindex $lines($key) 0]
-    set xmax [lindex [lsort -real [dict values $lines($key)]] end]
     foreach {other x} $lines($key) {
         if {$other ne $net} {error "two nets on one line at $y"}
     }
     if {$layer eq "m6"} {
-        rect m6 [expr {$xgap - 0.82}] [expr {$y - 0.82}] [expr {$xmax + 1.0}] [expr {$y + 0.82}]
+        rect m6 [expr {$xgap - 0.82}] [expr {$y - 0.82}] [expr {$xlast + 1.0}] [expr {$y + 0.82}]
         via 5 $xgap $y
     } else {
-        rect m5 [expr {$xgap - 0.3}] [expr {$y - 0.4}] [expr {$xmax + 2.0}] [expr {$y + 0.4}]
+        rect m5 [expr {$xgap - 0.3}] [expr {$y - 0.4}] [expr {$xlast + 2.0}] [expr {$y + 0.4}]
     }
     via 4 $xgap $y
     rect m4 [expr {$xexit - 0.2}] [expr {$y - 0.2}] [expr {$xgap + 0.2}] [expr {$y + 0.2}]
@@ -439,6 +479,16 @@ for {set row 0} {$row < 7} {incr row} {
         via 5 $xf $yf
     }
 }
+# vss shields on Metal6 beside the Ci1 rows, away from their own channel
+# The Ci1 n rows face the Cs1 lines and the Ci1 p rows face the dummies, so
+# both get a shield 7.4 um off the row to see the same neighbour.
+foreach {row sign} {1 -1  2 1  4 -1  5 1} {
+    set y [expr {[lindex [unit 0 $row] 1] + $sign * 7.4}]
+    rect m6 [expr {$xl - 8.12}] [expr {$y - 0.82}] [expr {$xr + 8.12}] [expr {$y + 0.82}]
+    via 5 [expr {$xl - 7.3}] $y
+    via 5 [expr {$xr + 7.3}] $y
+}
+
 set yring [expr {$yb - 7.3}]
 via 4 [expr {$xl - 7.3}] $yring
 via 3 [expr {$xl - 7.3}] $yring
@@ -452,6 +502,13 @@ foreach net {p2d p2db} {
 }
 
 # spine
+# The trunks of the summing group all run the group's full height.
+foreach net $group {
+    lappend span {*}$trunk_y($net)
+}
+foreach net $group {
+    lappend trunk_y($net) [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]
+}
 foreach net $trunks {
     set ys [lsort -real $trunk_y($net)]
     set x $trunk_x($net)
@@ -459,7 +516,7 @@ foreach net $trunks {
 }
 
 # ports on the spine
-set ports {vinp vinn outp outn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vbp vbpc vbnc vbn vdd vss}
+set ports {vinp vinn outp outn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb vbp vbpc vbnc vbn vdd vss}
 foreach net $ports {
     if {![info exists trunk_x($net)]} {error "port $net has no trunk"}
     set x $trunk_x($net)
