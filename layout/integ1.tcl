@@ -515,15 +515,26 @@ foreach net $trunks {
     rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.5}]
 }
 
-# ports on the spine
-set ports {vinp vinn outp outn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb vbp vbpc vbnc vbn vdd vss}
-foreach net $ports {
-    if {![info exists trunk_x($net)]} {error "port $net has no trunk"}
+# label at the foot of a net's trunk
+proc tag {net} {
+    global trunk_x trunk_y offy
+    if {![info exists trunk_x($net)]} {error "net $net has no trunk"}
     set x $trunk_x($net)
     set y [lindex [lsort -real $trunk_y($net)] 0]
     box values [snap [expr {$x - 0.2}]]um [snap [expr {$y + $offy - 0.5}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$y + $offy - 0.1}]]um
     label $net c m4
+}
+
+# ports on the spine
+set ports {vinp vinn outp outn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb vbp vbpc vbnc vbn vdd vss}
+foreach net $ports {
+    tag $net
     port make
+}
+
+# summing nets named for the benches' probes
+foreach net {sp sn sump sumn} {
+    tag $net
 }
 
 property FIXED_BBOX {}
