@@ -69,11 +69,11 @@ xsw5 atp vinp lo hi vdd 0 tgate
 xsw6 atn vinn lo hi vdd 0 tgate
 xsw7 abp avcmi lo hi vdd 0 tgate
 xsw8 abn avcmi lo hi vdd 0 tgate
-* wiring of the drawn integ1, as its extraction gives it
-xcpa asp 0 cparasitic c=135f
-xcpb asn 0 cparasitic c=135f
-xcoa axp 0 cparasitic c=145f
-xcob axn 0 cparasitic c=145f
+* wiring of the drawn integ1, as its extraction gives it (158 and 183 fF at most, rounded up)
+xcpa asp 0 cparasitic c=160f
+xcpb asn 0 cparasitic c=160f
+xcoa axp 0 cparasitic c=185f
+xcob axn 0 cparasitic c=185f
 * power-up reset switches, open
 xrsap asp avcmi lo hi vdd 0 tgate
 xrsan asn avcmi lo hi vdd 0 tgate
@@ -119,10 +119,10 @@ xsw25 btp vinp hi lo vdd 0 tgate
 xsw26 btn vinn hi lo vdd 0 tgate
 xsw27 bbp bvcmi hi lo vdd 0 tgate
 xsw28 bbn bvcmi hi lo vdd 0 tgate
-xcpbp bsp 0 cparasitic c=135f
-xcpbn bsn 0 cparasitic c=135f
-xcobp bxp 0 cparasitic c=145f
-xcobn bxn 0 cparasitic c=145f
+xcpbp bsp 0 cparasitic c=160f
+xcpbn bsn 0 cparasitic c=160f
+xcobp bxp 0 cparasitic c=185f
+xcobn bxn 0 cparasitic c=185f
 * power-up reset switches, open
 xrsbp bsp bvcmi lo hi vdd 0 tgate
 xrsbn bsn bvcmi lo hi vdd 0 tgate

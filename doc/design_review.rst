@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it, and a second set of cases was
 raised later against the plan and the specification. Each case R1 to S3 held for the plan as written. The first
-circuit was reviewed the same way once it had landed, and its cases are T1 to T5. The table
+circuit was reviewed the same way once it had landed, and its cases are T1 to T5. The drawn integrator, the
+model and the plan of the next steps were reviewed after the specification had been signed off, and their cases
+are U1 to U9 and V1 to V5. The table
 keeps the failing case, how bad it was, what was changed, and the bench or run that now covers it. Rows whose
 covering test belongs to a later part of the work say so, and the missing part stands in ``signoff/pending``.
 
@@ -121,9 +123,10 @@ covering test belongs to a later part of the work say so, and the missing part s
      - From a cold start VCMI and VCMO settle with a time constant of about 3 us under the clocked load, so
        ``settle1`` steps (3.2 us) and ``offset`` measures (2.4 us) while VCMI is about 0.3 V above VREF/2.
      - medium
-     - Open: a longer warm-up, a faster start of the dividers, or both. See "Reference nodes settle after the
-       warm-up".
-     - Not covered yet. Scratch runs of the modulator and ``settle1`` decks, recorded in that note.
+     - Closed by U1 and V1: buffered reference nodes and a power-up reset, and every ``integ1`` bench counts its
+       warm-up from the reset's release. See "Reference nodes settle after the warm-up".
+     - ``ref_settle`` (modulator bench, every corner, both modes); ``settle1`` and ``offset`` fail when their
+       measurement begins before four clocks after the release.
    * - T1
      - OTA2 drew OTA1's current, because the ``vbp2`` replica equals ``vbp1``, so fast-mode power was 1.67 mW
        against the planned 1.34 mW. Halving only its tail and tops would leave CMFB2's device cut off.
@@ -137,7 +140,8 @@ covering test belongs to a later part of the work say so, and the missing part s
        margins belonged to a lighter circuit (80.8 deg against 77.9 deg at ff_cold).
      - medium
      - Every AC bench instantiates ``tgate``. The OTA1 benches also carry the wiring that the extraction of the
-       drawn ``integ1`` gives (135 fF at each summing node, 145 fF at each output).
+       drawn ``integ1`` gives, rounded up (160 fF at each summing node, 185 fF at each output, from the balanced
+       drawing; 135 and 145 fF before it).
      - ``ota1``, ``ota2``, ``cmfb1``, ``cmfb2`` at every corner.
    * - T3
      - At ff, 105 C and 3.0 V, OTA1's gain fell to 64.4 dB at 0.6 V swing per side, beyond the signed corners.
@@ -163,5 +167,97 @@ covering test belongs to a later part of the work say so, and the missing part s
      - The reference nodes are 230 kOhm dividers with 4.7 pF, so VCMI sits 25 mV over VREF/2 at ss_cold with
        steps of a few mV at each phase. The charge is common mode and the rows are unaffected.
      - low
-     - None in the circuit. The datasheet will state the reference-node levels.
-     - The modulator bench at ss_cold and ff_cold. The crossings runs watch the OTA input common mode.
+     - At first none in the circuit. Since U1 each node is driven by a unity-gain buffer in ``bias`` from its
+       divider, and the datasheet states the levels.
+     - The modulator bench at every corner (``ref_settle``); ``refbuf`` prints each buffer's offset from its
+       divider and its loop's phase margin. The crossings runs watch the OTA input common mode.
+   * - U1
+     - The offset row was measured from 2.44 us, while VCMI was still about 0.3 V over VREF/2 and OTA1's summing
+       nodes 0.1 to 0.17 V over VCMI; through the drawn cell's unequal summing plates (U2) that common-mode error
+       became a differential offset in every sample (0.51% FS worst, extracted, against 0.28% FS on the
+       schematic), and fed the 0.74% FS untrimmed total.
+     - high
+     - VCMI and VCMO are driven by unity-gain buffers in ``bias`` (60 uA or less for the whole block in both
+       modes); a power-up reset of ``tgate`` switches holds every summing node at VCMI and every integrator
+       output at VCMO until a timer on the bias current releases it; ``settle1``, ``offset`` and the model's
+       step run count their warm-up (four clocks) from the release. The offset is measured again there.
+     - ``ref_settle`` (the modulator bench's ``ref_settle_us``) at every corner in both modes; ``offset`` with
+       ``offset_mean``, the mean of its 16 signed samples, as a row of the project's own; the nominal offset
+       in the note "Offset at the running operating point".
+   * - U2
+     - The drawn ``integ1`` was not symmetric at its summing nodes: summing plates 58.0 against 73.5 fF, summing
+       node to the other side's plate 24.75 against 2.31 fF, to ``vbn`` 0.12 against 12.46 fF.
+     - medium
+     - The spine runs ``inp sp sump vcmi sumn sn inn`` between the supply trunks, mirrored about VCMI, and the
+       unit array's channels are mirrored. The balanced drawing reads 79.7 against 79.9 fF on the summing plates,
+       158.4 against 158.7 fF on the summing nodes, and 0.28 fF at most between the two sides of any pair.
+     - ``tests/test_integ1_balance.py`` on the extracted netlist: totals, couplings to the other side, to
+       ``vbn``, to both outputs and to every clock and reset line, side against side within 1 fF, with cases
+       that must fail in ``tests/cases/balance``. ``signoff/integ1.toml`` DRC, LVS, its row and its layout fault.
+   * - U3
+     - Every model SNDR figure is one noise draw of a chaotic loop (tt fast reads 82.0 to 84.6 dB over 60 seeds).
+     - medium
+     - Later part (a modulator run a third cheaper, and the model's figures with their spread): SNDR from the
+       mean in-band noise over 32 seeds or more, with its standard error.
+     - Not covered yet; pending as ``review_U3``.
+   * - U4
+     - ``mc_sndr_db`` measures the noise and trajectory scatter rather than the capacitor mismatch.
+     - medium
+     - Later part: each mismatch draw's SNDR averaged over seeds.
+     - Not covered yet; pending as ``review_U4``.
+   * - U5
+     - ``model_gap_pct`` is a magnitude at ±0.5 FS only, so offset and gain error cannot be told apart.
+     - medium
+     - Later part: the signed gap printed, and the datasheet splits the two inputs into offset and gain.
+     - Not covered yet; pending as ``review_U5``.
+   * - U6
+     - The model has no state limits, so the level plot shows points that the circuit cannot follow.
+     - low
+     - Later part: x1 and x2 clipped at the OTAs' measured output swing, and clipped points marked.
+     - Not covered yet; pending as ``review_U6``.
+   * - U7
+     - The offset deck changed its DAC decision 5 ns after the clock edge, inside p2 at ss_hot.
+     - medium
+     - The decision now changes a quarter period after the clock's rising edge, in the middle of p1, as in the
+       model's step deck.
+     - ``offset`` run by hand at ss_hot with no mismatch, recorded in the note "Offset at the running operating
+       point".
+   * - U8
+     - CI time moved from 59 to 129 minutes for one commit with the machine's speed, against the 120-minute
+       landing limit; a halt of the model's step run reruns the whole 20 us and throws it away.
+     - high
+     - Later part: half the device evaluations a clock, a budget by stage, cheap halts. This part adds the Newton
+       iterations, their count a clock and the milliseconds of CPU an iteration to the modulator bench's log.
+     - The README's CI time with its ms a Newton iteration; the rest pending as ``review_U8``.
+   * - U9
+     - OTA gain is read only at the balanced point, and the model's leak uses that gain.
+     - medium
+     - Later part (capacitors and currents scaled down): the OTA benches print the gain at the loop's swing.
+     - Not covered yet; pending as ``review_U9``.
+   * - V1
+     - A stiff VCMI alone does not settle OTA1's input common mode: it is charge on floating summing nodes,
+       shrinking by about 0.8 a clock.
+     - high
+     - The power-up reset (U1) holds the summing nodes at VCMI and the outputs at VCMO until the references are
+       in band, and is released by a timer on the bias core's current, after the buffers have settled.
+     - ``ref_settle`` includes the summing-node common mode of OTA1 and OTA2, at every corner in both modes.
+   * - V2
+     - An output chopper at the folding nodes would chop only the input pair.
+     - high
+     - Later part (the chopped first integrator): the output quad sits at OTA1's outputs.
+     - Not covered yet; pending as ``review_V2``.
+   * - V3
+     - The CI budget added CPU and divided by the cores, ignoring the order of the stages.
+     - high
+     - The offset samples start from the reset's release (this part); the budget by stage is a later part.
+     - Pending as ``review_V3``.
+   * - V4
+     - The chopper and the drawn blocks add runs and devices that the budget left out.
+     - high
+     - Later parts, with the stage table of the CI after each.
+     - Pending as ``review_V4``.
+   * - V5
+     - ``ref_settle_us`` from the bias bench would need the loop clocked through its 1 ms ramp.
+     - medium
+     - Taken from the modulator's own 1 us power-up, against the supply at the end of its ramp.
+     - The modulator bench, as ``ref_settle``.

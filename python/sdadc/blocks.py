@@ -240,7 +240,7 @@ def pair_current_noise(frequency, inoise, onoise, pair, gm):
 
 OTA_NETWORK = {
     # OTA cell, bias line, integrating units, sampling units, summing-node wire load
-    "ota1": ("ota", "vbp1", 16, 4, "135f"),
+    "ota1": ("ota", "vbp1", 16, 4, "160f"),
     "ota2": ("ota2", "vbp2", 4, 3, "10f"),
 }
 PAIR = "n.xota.xm2.nsg13_hv_pmos"
