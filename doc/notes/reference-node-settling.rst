@@ -30,6 +30,9 @@ fast-mode window starts 7.25 us in, while VCMI is still about 0.13 V high; in lo
 The common mode carries no differential charge, so the bitstream rows should move little, but the settling and
 offset figures were taken at an operating point that the running circuit leaves within some 10 us.
 
-Not mended yet. The choices are a longer warm-up in the three benches (more CPU in CI), a faster start of the
-dividers (a lower impedance costs bias current, or a switch that shorts them during power-up), or both. Until
-then the settle and offset rows stand as measured, with this caveat.
+Mended. The bias block now drives VCMI and VCMO through small buffers, and a power-up reset holds every summing
+node of both integrators at VCMI and every integrator output at VCMO until a timer in the bias releases it. In a
+scratch modulator run at tt in fast mode on commit 1367e94, VCMI was within 0.4 mV of VREF/2 and VCMO within
+2.4 mV of VDD/2 about 3 us after the end of the supply ramp, and the offset and settling benches now count their
+warm-up from the reset's release. The summing nodes' common mode while running is another matter, open in the
+note "Summing-node common mode while running".

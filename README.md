@@ -68,8 +68,15 @@ both ramps because the core current is already within its 5% band when vdd passe
 extracted `integ1`, 0.51% FS, is 0.01 over the 0.5% FS that the plan allots to it and within its 1% limit; the
 schematic had given 0.28% FS in the CI run of commit ebc2a59. The extracted devices have other names and
 junction geometry, and whether the rise comes from the layout or from other draws of the same seed was not
-separated. The settling and offset rows were taken before VCMI and VCMO had settled from the cold start (VCMI
-about 0.3 V over VREF/2 when the step comes), which is open (note "Reference nodes settle after the warm-up").
+separated. The settling and offset rows of this table were taken before VCMI and VCMO had settled from the cold start
+(VCMI about 0.3 V over VREF/2 when the step comes). Commit 1367e94 buffers VCMI and VCMO, adds a power-up reset
+and balances the drawn summing nodes; scratch runs of it at tt on the extracted `integ1` (not yet a clean-clone CI
+run) read, at the running operating point: offset worst of 16 samples 0.387% FS (old 0.51), mean of the 16
+signed samples +0.110% FS, nominal offset with no mismatch -0.0032% FS (+0.0023% FS at ss_hot), settling 42.1 ns
+fast and 118.3 ns in low-power mode, power 1.390 and 0.417 mW, worst tt mean error 0.073% FS, so an untrimmed
+total of about 0.46% FS (old 0.74). The row `ref_settle` (3 us) is not met: the reference nodes settle in about
+3 us, but the summing-node common modes run 8 to 39 mV off VCMI while clocked (note "Summing-node common mode
+while running"; note "Offset at the running operating point").
 The stretch SNDR rows (86 dB at tt) are printed and gate nothing; the model misses them by 2.3 to 2.6 dB, and the
 ideal loop itself reads 84.8 dB at this tone. The decimator rows have no process corner: the Icarus bench and the reset test run the RTL,
 and the flow's slack is the worse of its slow and fast library corners, here the hold-type removal check of
