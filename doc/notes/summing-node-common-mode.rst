@@ -50,5 +50,14 @@ Mend, not made yet
 In CMFB1 and CMFB2: the ``cmc`` switch as an NMOS alone at about 0.6 um with a half-size dummy on ``cmc``
 clocked by p2b, and larger sense capacitors, to bring the step below 2 mV; on the summing plates of both
 integrators, half-size dummies clocked by the complementary phase. Each changes ``layout/integ1.tcl`` as well,
-so each needs the balance test, DRC and LVS again. None of these has been tried yet, so this is not yet a
-record of attempts.
+so each needs the balance test, DRC and LVS again.
+
+Attempt 1, schematic only
+-------------------------
+
+A scratch run of the same offset deck with a changed copy of CMFB's netlist in both integrators (the ``cmc``
+switch an NMOS of 0.6 um by 0.45 um with no PMOS, and an NMOS dummy of 0.3 um by 0.45 um on ``cmc`` clocked by
+p2b for each side) read OTA1's summing common mode at +0.5 mV in p1 and -4.4 mV in p2 (integ1's output
++2.5 and -6.7 mV), and OTA2's at -26.6 and -10.5 mV. The dummy cuts integ1's step between the phases from
+20 to 9 mV, but OTA2 stays far off, and OTA1's p2 level is the summing switches' injection, which this
+attempt does not touch. Not taken into the cell or the layout yet.
