@@ -21,8 +21,8 @@ ss_hot, nominal models, no mismatch    offset                  +0.0023% FS
 =====================================  ======================  =====================
 
 The nominal runs swapped the kit's mismatch libraries for the plain corner ones (ss_hot: mos_ss, res_wcs,
-cap_wcs, hbt_wcs, dio_ss, 105 C, 3.0 V). The systematic part is now two orders below the mismatch part, so
-the balance of the drawn summing nodes did what it was for. The worst offset before the reset and the balanced
+cap_wcs, hbt_wcs, dio_ss, 105 C, 3.0 V). The systematic part is now two orders below the mismatch part; the reset,
+the warm-up and the balanced drawing came in together, so these runs do not say how much each one gave. The worst offset before the reset and the balanced
 drawing was 0.51% FS; with the modulator's worst tt mean error (0.073% FS, low-power mode, scratch modulator
 run of the same commit) the untrimmed total is about 0.46% FS against the goal's 1% FS (0.74% FS before).
 
