@@ -16,6 +16,7 @@ from sdadc import (  # noqa: E402
     MeasureError,
     WaveformError,
     bitstream,
+    charge_gain_after_release,
     input_offset_v,
     mean_error_pct,
     mean_power_mw,
@@ -340,6 +341,30 @@ def test_offset_after_release_skips_the_warm_up(offset):
     time, vout, p2 = offset_wave(offset, falls=24, first_jump=0.3)
     rst = VDD - resample(pulses([50e-9], 1.0), time)
     assert offset_after_release_v(time, vout, p2, rst, VDD) == pytest.approx(offset, abs=1e-9)
+
+
+# Second integrator's charge gain
+
+def integrator_pair(c1, dx, offset=0.0, dac=0.3, cycles=20, release=250e-9):
+    """Two integrators stepping in each p2 by +-c1 dx plus a shared offset and alternating DAC."""
+    time, p2, rst = reset_wave(release, cycles)
+    rises = rising_edges(time, p2, VDD / 2)
+    count = np.array([np.sum(rises <= t) for t in time])
+    shared = offset * count + dac * (count % 2)
+    return time, c1 * dx * count + shared, -c1 * dx * count + shared, p2, rst
+
+
+@pytest.mark.parametrize("c1, offset", [(0.5, 0.0), (0.5, 2e-3), (1.0, -1e-3), (0.47, 0.0)])
+def test_charge_gain_cancels_what_both_share(c1, offset):
+    time, va, vb, p2, rst = integrator_pair(c1, 0.1, offset)
+    gain = charge_gain_after_release(time, va, vb, p2, rst, VDD, 0.1)
+    assert gain == pytest.approx(c1, abs=1e-9)
+
+
+def test_charge_gain_needs_its_cycles_after_the_warm_up():
+    time, va, vb, p2, rst = integrator_pair(0.5, 0.1, cycles=12)
+    with pytest.raises(MeasureError, match="9 needed"):
+        charge_gain_after_release(time, va, vb, p2, rst, VDD, 0.1)
 
 
 # Post scripts

@@ -145,3 +145,19 @@ pairs did not finish in the time left.
 Where that leaves it: 129 minutes against the aim of 75 on this machine, not met. The sixteen modulator runs
 alone, two waves of about 33 minutes on the 8 cores, take 66 of them, and the earlier attempts to make a run
 cheaper are above.
+
+The fault on a short bench
+--------------------------
+
+The CI of the commits that add the reference buffers and the power-up reset did not finish within the
+120-minute limit: it was ended during ``make signoff``, and its log holds no more than that. A scratch run of
+the modulator bench at tt on 2026-12-22 here read 538,879 to 543,825 Newton iterations a run (1865 to 1882 a
+cycle) at 1.55 to 1.59 ms of CPU an iteration, the iterations within 1% of the 540,000 a run of the earlier
+clean-clone runs, so the reset and the buffers did not make a run dearer and that CI met a slow day.
+
+The cheapest cut that eases nothing is the tail: the fault ``integ2_cs2_doubled`` ran the model bench again at
+every corner after every row, 21 minutes in the CI of bee085f with most cores idle. It is now caught by the
+project's row ``integ2_c1``, whose deck (two copies of the second integrator with x1 of opposite signs, c1 from
+the difference of their ramps) takes about 2 minutes of one core a mode. Scratch runs at tt: c1 = 0.512 in both
+modes as built and 1.019 with the fault, against 0.475 to 0.525. The model still reads the capacitors as drawn,
+so a doubled Cs2 also fails ``sndr_fast``; only the gate that the fault names moved.

@@ -2,6 +2,7 @@
 
 from .bench import BenchError, number, post, setting
 from .measure import (
+    C1_CYCLES,
     CHARGE_GAIN,
     FULL_SCALE,
     MEASURED_CYCLES,
@@ -10,6 +11,7 @@ from .measure import (
     WARM_CLOCKS,
     MeasureError,
     bitstream,
+    charge_gain_after_release,
     falling_edges,
     input_offset_v,
     mean_error_pct,

@@ -221,6 +221,26 @@ def settle_after_release_ns(time, vout, p2, rst, vdd):
     return settle_ns(time, vout, p2, vdd, start=float(np.nextafter(rises[-1], -np.inf)))
 
 
+# Second integrator
+
+C1_CYCLES = 8  # p2 phases over which integ2's charge gain is read
+
+
+def charge_gain_after_release(time, va, vb, p2, rst, vdd, dx, cycles=C1_CYCLES):
+    """c1 of two integrators that take x1 = +dx and -dx, read over cycles p2 falls after warm-up.
+
+    Each output gains c1 * x1 in each p2, so the difference of the two ramps is 2 * c1 * dx a
+    cycle, and whatever both share (the DAC steps, the offset) drops out.
+    """
+    falls = falling_edges(time, p2, vdd / 2)
+    falls = falls[falls >= warm_end(time, p2, rst, vdd)]
+    if falls.size < cycles + 1:
+        raise MeasureError(f"{falls.size} p2 falls after the warm-up, {cycles + 1} needed")
+    ends = falls[[0, cycles]]
+    ramp = np.diff(np.interp(ends, time, va))[0] - np.diff(np.interp(ends, time, vb))[0]
+    return float(ramp / (2 * dx * cycles))
+
+
 # Offset
 
 def input_offset_v(time, vout, p2, vdd, start=None):

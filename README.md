@@ -117,9 +117,15 @@ inverter on vddd, then a core inverter) on the corner's vddd, `bs_core` drives t
 decimator's input flip-flop, clocked in phase with `clk`, and each bit is read from `bs_core` at that clock's
 rise; the run fails unless the flip-flop's Q holds every bit.
 
-The planted fault `integ2_cs2_doubled` gives Cs2 four units a side in place of two, so c1 = 1: the model reads
-the capacitors as drawn, and the loop's SNDR at -3 dBFS falls to 48.9 dB in fast mode at tt (the fault's run in
-CI bee085f; `fails = "spec:sndr_fast"`).
+The planted fault `integ2_cs2_doubled` gives Cs2 four units a side in place of two, so c1 = 1. It is caught by
+the project's row `integ2_c1`: the `integ2` deck runs two copies of the second integrator on the same bias and
+clocks, with x1 held at +0.1 V and -0.1 V differential and the DAC alternating, and reads c1 from the difference
+of their output ramps over eight cycles after the reset's release and four warm-up clocks, so that the DAC steps
+and the offset drop out. In scratch runs here at tt (commit of this paragraph's change, not yet a CI run) it read
+c1 = 0.512 in both modes, and 1.019 with the fault, against 0.475 to 0.525. The fault used to be aimed at
+`sndr_fast`, where it ran the model bench again at every corner after the rows and set the end of the CI (note
+"CI time"); the model still reads the capacitors as drawn, and with the fault its SNDR at -3 dBFS fell to 48.9 dB
+in fast mode at tt (CI bee085f).
 
 ### The drawn first integrator
 
