@@ -44,8 +44,8 @@ OTA2's Cs2 samples integ1's output in p1 and VCMO in p2, so the step of integ1's
 the phases goes through Cs2 / (Cs2 + Ca2) = 2/3 to OTA2's summing node, on top of the same two effects in
 its own CMFB and switches.
 
-Mend, not made yet
-------------------
+Mend, not found yet
+-------------------
 
 In CMFB1 and CMFB2: the ``cmc`` switch as an NMOS alone at about 0.6 um with a half-size dummy on ``cmc``
 clocked by p2b, and larger sense capacitors, to bring the step below 2 mV; on the summing plates of both
@@ -61,3 +61,60 @@ p2b for each side) read OTA1's summing common mode at +0.5 mV in p1 and -4.4 mV 
 +2.5 and -6.7 mV), and OTA2's at -26.6 and -10.5 mV. The dummy cuts integ1's step between the phases from
 20 to 9 mV, but OTA2 stays far off, and OTA1's p2 level is the summing switches' injection, which this
 attempt does not touch. Not taken into the cell or the layout yet.
+
+The three attempts below are scratch runs of the same deck (offset deck, schematic ``integ1``, nominal models,
+tt, fast mode, 30 clocks after the warm-up, means of the last six clocks), each a changed copy of the netlists
+outside the project. None is taken into a cell or the layout. Figures are the summing-node common mode minus
+VCMI in mV, at the end of p1 / the end of p2.
+
+Attempt 2, dummies on the summing plates
+----------------------------------------
+
+With attempt 1's CMFB in both integrators, half-size complementary dummies of the ``tgate`` (an NMOS of 1.5 um
+and a PMOS of 4 um, source and drain on the node, gates on the opposite phase) were put on Cs's top plate for
+the p1 switch, on the summing node for the p2 switch, or both:
+
+==============================================  ==============  ==============
+Copy                                            OTA1            OTA2
+==============================================  ==============  ==============
+attempt 1 alone                                 +0.5 / -4.4     -26.5 / -10.5
+dummy on the summing node                       -10.3 / -11.4   -33.9 / -15.6
+dummy on the top plate                          -0.5 / -6.4     -27.8 / -12.7
+both                                            -11.1 / -13.3   -35.1 / -17.7
+both, and a third on the top plate for p2       -15.1 / -16.6   -34.6 / -19.6
+top plate, full-size dummy                      -1.3 / -8.2     -28.4 / -14.1
+==============================================  ==============  ==============
+
+Every dummy moved both levels down, the wrong way. A charge balance over one cycle says that a dummy on the
+summing node, which takes back at the end of p2 what it gives at its start, cannot move the level at the end of
+p2 at all; the runs moved it by 5 to 7 mV, so the switches' channel charge is not the main term, and these runs
+do not show what is.
+
+Attempt 3, NMOS-only summing switches
+-------------------------------------
+
+The four summing-plate switches of each integrator as an NMOS alone (the ``tgate``'s PMOS does not conduct at
+0.6 V and only couples its gate):
+
+=================================================================  ==============  ==============
+Copy                                                               OTA1            OTA2
+=================================================================  ==============  ==============
+3 um NMOS in both integrators, CMFB as built                       +22.0 / +3.7    -21.4 / -11.6
+3 um NMOS in both integrators, attempt 1's CMFB                    +10.9 / +3.7    -24.7 / -5.4
+1.5 um NMOS in integ2 only, attempt 1's CMFB                       -0.9 / -5.3     -15.6 / -3.1
+=================================================================  ==============  ==============
+
+The best copy, the last, brings both p2 levels to about 5 mV and OTA1's p1 level to -0.9 mV, but OTA2's p1
+level stays 16 mV off. In p1 OTA2's summing node floats on Ci2, only 4 units, so any charge that reaches it at
+the end of p2 moves it 1.6 mV a femtocoulomb; with the summing switch halved, what is left is about 9 fC, more
+than that switch's channel holds, which points at CMFB2 and OTA2's own input pair (the step of ``cmc`` at the
+end of p2 moves the pair's sources, and the gates follow through Cgs) rather than at the switches.
+
+Where the row stands
+--------------------
+
+After three recorded attempts the row ``ref_settle`` is still missed: the reference nodes settle within about
+3 us, but the best copy leaves OTA2's summing common mode about 16 mV off VCMI at the end of p1, and the
+modulator bench prints the whole record. The row stays in ``signoff/pending``. The next step that these runs
+point at is OTA2's side: what its CMFB and its input pair put on the floating summing node at the end of p2,
+read device by device in a probe of OTA2's currents across that edge.
