@@ -1,6 +1,11 @@
 Common-mode loop of OTA1, CMFB in hold, in the p2 and p1 networks
 * Both networks run side by side, each with its own bias, OTA and CMFB, and are probed at once.
 
+* KLU: at ss_cold the default sparse solver met NaN from the transistor model on every Newton path to
+* the operating point (gmin and source stepping failed, and the transient op stopped short of the 100M
+* holders' time constant). KLU reaches it, and where both solve they print the same pm_deg.
+.options klu
+
 * bench sources
 vdd vdd 0 {vdd}
 vrefsrc refsrc 0 {vref}

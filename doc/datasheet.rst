@@ -17,7 +17,7 @@ Block diagram
    vinp/vinn -+-> [Cs1 sample + DAC] -> [INT1: OTA1 + CMFB1, Ci1] -> [Cs2] -> [INT2: OTA2 + CMFB2, Ci2] -> [COMP] -> bs
               |          ^                                            ^ [DAC, Ca2]                            |
    vref ------+----------+--------------------------------------------+---------------------------------------+ (v)
-   clk -> [CLKGEN: p1 p1d p2 p2d, DAC gates]     lp -> [BIAS: constant-gm, 4:1 switch, VCMO, VCMI]
+   clk -> [CLKGEN: p1 p1d p2 p2d, DAC gates]     lp -> [BIAS: constant-gm, 4:1 switch, VCMO and VCMI buffers, power-up timer] -> rst, rstb
 
    bs -> [ls_down, vddd] -> bs_core -> [sinc3, 1.2 V core] -> data[21:0], valid
 
@@ -35,7 +35,7 @@ a2                     0.25    Ca2 = 1 unit
 Both integrators use a folded-cascode OTA with switched-capacitor common-mode feedback. The quantizer is a
 dynamic latched comparator followed by an SR latch, the phases come from a non-overlapping clock generator, and
 every switch is a transmission gate. The first integrator (OTA1, CMFB1, its switches and a common-centroid unit
-array in a ring of dummies) is drawn and extracted. Its cell is 44,822 um² (CI bee085f, below), and the kit's
+array in a ring of dummies) is drawn and extracted. Its cell is 46,399 um² (CI e72c00e, below), and the kit's
 DRC deck found no error and LVS matched in that run (antenna rules were not run).
 
 .. image:: integ1_layout.png
@@ -207,20 +207,37 @@ against 84.8 dB at bin 37; the unit test ``test_ideal_loop_dips_near_a_third_of_
 within 0.5 dB. The dip belongs to the single-bit second-order loop at this level, not to the circuit. The
 low-power mode was run at bin 37 only.
 
-Reference nodes
-~~~~~~~~~~~~~~~
+Reference nodes and power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-VCMO (VDD/2) and VCMI (VREF/2) come from resistive dividers of about 230 kOhm with 4.7 pF on each node, so the
-switched capacitors move them. Once the modulator runs, VCMI sits about 25 mV above VREF/2 at ss_cold, with
-steps of a few mV at each phase. Because this charge is common mode, none of the figures above moves with it.
-That level comes from the review of the first circuit (case T5 of the design review) and was not measured again
-for this datasheet, because no bench of the runs above prints the reference-node levels.
+VCMO (VDD/2) and VCMI (VREF/2) are taken from the dividers in ``bias`` by two unity-gain buffers, an NMOS-input
+one for VCMO and a PMOS-input one for VCMI, each with its decoupling capacitor; the phase margin of each buffer
+loop is a row of the project's own (``vcmi_buffer_pm``, ``vcmo_buffer_pm``). A power-up reset holds every summing
+node of both integrators at VCMI and every integrator output at VCMO, through switches of the project's ``tgate``,
+while ``rst`` is high. A timer in ``bias``, charged by half the core current once the core runs, releases it. In
+the ``settle1`` runs of CI e72c00e the release came 1.76 to 2.34 us after the supply began its 1 us ramp
+(1.88 us at tt, 2.34 us at ss_cold), and every bench that measures ``integ1`` counts its warm-up in clocks from
+that release.
 
-Note that the reference nodes are slow to settle after power-up. In a one-off ngspice run of the settle1 deck of
-CI 7f7d40a at tt in fast mode, with only v(vcmi) and v(vcmo) saved in addition, VCMI was still at 0.91 V and VCMO
-at 1.36 V when the step was applied, 3.2 us after the supply began to rise, and both were still moving. The
-same run at ss_cold gave 0.85 V and 1.02 V. Conversions should not be used until the nodes have settled, and the
-time this takes has not been measured.
+===========  =========  ==========================================================================
+Node         Block      Description
+===========  =========  ==========================================================================
+vcmi         bias       VREF/2 from the buffered divider, to the summing plates and Ca2
+vcmo         bias       VDD/2 from the buffered divider, to CMFB1, CMFB2 and Cs2's input plates
+rst, rstb    bias       Power-up reset, high (``rst``) until the timer trips, then low for good
+rst, rstb    integ1/2   Reset switches: summing nodes to vcmi, outputs to vcmo while ``rst`` is high
+===========  =========  ==========================================================================
+
+The modulator bench prints ``ref_settle_us``, the time from the end of the supply ramp until VCMI stays within
+5 mV of VREF/2, VCMO within 20 mV of VDD/2, and the summing-node common mode of OTA1 and OTA2 within 5 mV of
+VCMI, each read 1 ns before every clock edge. The project's row asks for 3 us or less, and it is not met: VCMI and
+VCMO settle in about 3 us at tt, but once the loop runs the summing-node common modes sit off VCMI (a scratch
+run of the offset deck at tt without mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at
+the ends of p1 and p2), so the bench prints the whole record as a lower bound. The cause is charge that the phase edges put
+on the floating summing nodes, and three attempts to mend it have not brought OTA2's within 5 mV (note
+"Summing-node common mode while running"). A common-mode error at the summing nodes is not a differential error
+by itself; it reaches the output only through mismatch, which the offset rows measure at the running operating
+point.
 
 Plots
 -----

@@ -11,7 +11,7 @@ same capacitors and OTAs settle in both modes.
  vinp/vinn -+-> [Cs1 sample + DAC] -> [INT1: OTA1 + CMFB1, Ci1] -> [Cs2] -> [INT2: OTA2 + CMFB2, Ci2] -> [COMP] -> bs
             |          ^                                            ^ [DAC, Ca2]                            |
  vref ------+----------+--------------------------------------------+---------------------------------------+ (v)
- clk -> [CLKGEN: p1 p1d p2 p2d, DAC gates]     lp -> [BIAS: constant-gm, 4:1 switch, VCMO, VCMI]
+ clk -> [CLKGEN: p1 p1d p2 p2d, DAC gates]     lp -> [BIAS: constant-gm, 4:1 switch, VCMO and VCMI buffers, power-up timer] -> rst, rstb
 ```
 
 The loop is a cascade of delaying integrators with distributed feedback and the double-zero noise transfer
@@ -129,12 +129,14 @@ in fast mode at tt (CI bee085f).
 
 ### The drawn first integrator
 
-`layout/integ1.tcl` draws `integ1` (OTA1, CMFB1, the ten switches and the unit array of Cs1 and Ci1 in a ring of
-dummies) with the kit's Magic device generators, and `make layout` writes its GDS and its extraction. The cell is
-174.0 um by 257.6 um (44,822 um2). The input pair is interdigitated, the folding sinks are common-centroid, and
-both capacitors share the centre of the unit array. In the same CI run `signoff/integ1.toml` found zero DRC
-errors in the kit's KLayout deck and an LVS match, caught the planted layout fault (one Ci1 unit wired to the
-wrong summing line) in LVS, and gave `settle_fast` on the extracted netlist as 41.1, 50.0, 52.7 and 32.2 ns at tt,
+`layout/integ1.tcl` draws `integ1` (OTA1, CMFB1, the ten loop switches, the four power-up reset switches and
+the unit array of Cs1 and Ci1 in a ring of dummies) with the kit's Magic device generators, and `make layout`
+writes its GDS and its extraction. The cell is 180.1 um by 257.6 um (46,399 um2, CI e72c00e). The input pair is
+interdigitated, the folding sinks are common-centroid, both capacitors share the centre of the unit array, and the
+two sides of each summing net are wired alike, which a unit test checks on the extracted netlist
+(`tests/test_integ1_balance.py`). In CI e72c00e `signoff/integ1.toml` found zero DRC errors in the kit's KLayout
+deck (antenna rules not run) and an LVS match, caught the planted layout fault (one Ci1 unit wired to the wrong
+summing line) in LVS, and gave `settle_fast` on the extracted netlist as 42.1, 51.1, 52.9 and 33.7 ns at tt,
 ss_cold, ss_hot and ff_cold. The picture is made by `make layout-png` from the built GDS.
 
 ![integ1 layout](doc/integ1_layout.png)
