@@ -17,7 +17,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "characteristics.rst"
-LIMITS = [ROOT / "signoff" / "sdadc.limits.toml", ROOT / "signoff" / "integ1.limits.toml"]
+# the locked limits, then the rows of the project's own
+LIMITS = [ROOT / "signoff" / "sdadc.limits.toml", ROOT / "signoff" / "integ1.limits.toml",
+          ROOT / "signoff" / "sdadc.toml"]
 MODE = {"0": "fast", "1": "low power"}
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
@@ -36,6 +38,7 @@ ROWS = [
     ("Model against transistors, weighted bitstream mean", "model_agreement", "extracted", None),
     ("Bitstream mean error at ±0.5 FS", "dc_mean", "extracted", None),
     ("Input offset, worst of 16 mismatch samples", "offset", "extracted", None),
+    ("Input offset, signed mean of the 16 samples (systematic)", "offset_mean", "extracted", None),
     ("Power, fast mode", "power_fast", "extracted", "0"),
     ("Power, low-power mode", "power_lp", "extracted", "1"),
     ("integ1 settling to 0.05% of a full-scale step", "settle_fast", "extracted", "0"),
@@ -46,6 +49,11 @@ ROWS = [
     ("OTA2 phase margin, lower of the p1 and p2 networks", "ota2_pm", "schematic", None),
     ("CMFB1 phase margin, capacitors in hold", "cmfb1_pm", "schematic", None),
     ("CMFB2 phase margin, capacitors in hold", "cmfb2_pm", "schematic", None),
+    ("VCMI buffer phase margin, its decoupling alone", "vcmi_buffer_pm", "schematic", None),
+    ("VCMO buffer phase margin, its decoupling alone", "vcmo_buffer_pm", "schematic", None),
+    ("integ2 charge gain c1 (0.5 by design)", "integ2_c1", "schematic", None),
+    ("Reference and summing nodes in band after the supply ramp (not met; the whole record, a lower "
+     "bound)", "ref_settle", "extracted", None),
     ("Start-up after vdd at 90%, 10 us and 1 ms ramps", "startup", "schematic", None),
     ("Decimator words that differ from the reference", "decimator_bench", "RTL", None),
     ("Cycles after reset with an unknown output bit", "decimator_reset", "RTL", None),
@@ -71,7 +79,8 @@ def entries(folders):
             for record in csv.DictReader(handle):
                 where = record["where"].split()
                 mode = next((part[3:] for part in where if part.startswith("lp=")), None)
-                rows.append((record["row"], where[0], mode, float(record["value"]), record["unit"]))
+                rows.append((record["row"], where[0].rstrip(","), mode, float(record["value"]),
+                             record["unit"]))
     return rows
 
 
@@ -117,8 +126,14 @@ def table(run, sdadc, integ1):
             unit = spec.get("unit", "")
             if not values:
                 raise SystemExit(f"{name}: no value in the run")
-            pick = min if "min" in spec else max
-        limit = (f"≥ {spec['min']:g}" if "min" in spec else f"≤ {spec['max']:g}" if "max" in spec
+            if "min" in spec and "max" in spec:
+                # a window: the worse value is the one farther from its centre
+                centre = (spec["min"] + spec["max"]) / 2
+                pick = lambda entries, key: max(entries, key=lambda entry: abs(key(entry) - centre))
+            else:
+                pick = min if "min" in spec else max
+        limit = (f"{spec['min']:g} to {spec['max']:g}" if "min" in spec and "max" in spec
+                 else f"≥ {spec['min']:g}" if "min" in spec else f"≤ {spec['max']:g}" if "max" in spec
                  else "")
         typical = [entry for entry in values if entry[0] == "tt"]
         shown = []

@@ -145,7 +145,7 @@ them. The first valid word comes with the 512th rising edge of ``clk`` after ``r
 Electrical characteristics
 --------------------------
 
-Every figure comes from one run, CI bee085f: the CI job of commit bee085f on a clean clone of the project here,
+Every figure comes from one run, CI c3b5f32: the CI job of commit c3b5f32 on a clean clone of the project here,
 with an empty HOME, which ran ``signoff run`` on both configurations at all four corners. The table below is
 written by ``doc/characteristics.py`` from that run's ``spec/values.csv`` files and the model bench's output at each
 corner, and says so in its first line.
@@ -161,11 +161,12 @@ the worse of both modes.
 .. include:: characteristics.rst
 
 The bitstream mean is read from ``bs_core``, after the level shifter, at the decimator's capture edge, and weighted
-with a triangle over 256 cycles after 32 cycles of settling; its worst case over the four corners is at ff_cold
-(0.24% FS) and at tt it is 0.23% FS. The offset adds to it, so the worst untrimmed DC error at tt is 0.74% FS
-(CI bee085f). The start-up figure is 0 because the bias core current is already within 5% of its forced-on value
+with a triangle over 256 cycles after 32 cycles of settling; its worst case over the four corners is at ss_cold
+(0.097% FS) and at tt it is 0.073% FS. The offset adds to it, so the worst untrimmed DC error at tt is 0.459% FS
+(CI c3b5f32). Every ``integ1`` figure is taken after the power-up reset's release, at the running operating point
+(below). The start-up figure is 0 because the bias core current is already within 5% of its forced-on value
 when vdd passes 90%. The model's bitstream mean, with its own block simulations at the same corner and mode and
-without noise, is within 0.27% FS of the transistors' in all sixteen runs.
+without noise, is within 0.037% FS of the transistors' in all sixteen runs.
 
 SNDR is read from a 65,536-point record with a Hann window, the tone's bins ±2 taken as signal and bins 0 to 2
 left out. The model includes kT/C noise, OTA thermal and flicker noise, finite gain, slewing and settling,
@@ -178,20 +179,21 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no transistor run above
 carries noise. The noise in the model is an estimate: the OTAs' input-referred densities come from ``.noise`` at
 the corner, sampled over a bandwidth of 1/(4 tau) of the integrating phase, and kT/C from the extracted
-capacitors. A -3 dBFS tone is 0.2506 FS², so in fast mode at tt (CI bee085f) the noise terms of the table alone
+capacitors. A -3 dBFS tone is 0.2506 FS², so in fast mode at tt (CI c3b5f32) the noise terms of the table alone
 would allow these SNRs:
 
 ==============================  ===============  ==========
 Term                            In band (FS²)    SNR alone
 ==============================  ===============  ==========
-Quantization, noiseless loop    8.59e-10         84.65 dB
-kT/C of integ1                  1.48e-10         92.29 dB
-OTA1 thermal and flicker        2.13e-10         90.71 dB
-Sum                             1.22e-09         83.13 dB
+Quantization, noiseless loop    8.36e-10         84.77 dB
+kT/C of integ1                  1.42e-10         92.47 dB
+OTA1 thermal and flicker        2.12e-10         90.72 dB
+Sum                             1.19e-09         83.23 dB
 ==============================  ===============  ==========
 
-The whole model gives 83.40 dB at the same tone. The terms do not add exactly: the quantization term comes from
-a run without noise, and the sum leaves out integ2's noise, finite gain, settling and the comparator, which the
+The whole model gives 82.47 dB at the same tone, 0.8 dB under the sum of the terms. The terms do not add
+exactly: each model SNDR is one noise draw, the quantization term comes from a run without noise, and the sum
+leaves out integ2's noise, finite gain, settling and the comparator, which the
 whole model carries. The OTA input pair's gamma, its ``.noise`` drain current against 4kT gm, reads 0.90 at tt
 and 0.88 to 0.92 over the corners.
 
@@ -199,9 +201,10 @@ SNDR near 0.32 of the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 SNDR depends on the tone frequency. Near 0.32 of the band the third harmonic of the tone lands near the top of
-the band, and at -3 dBFS in fast mode the SNDR dips to 78.95 dB at bin 83 and 79.44 dB at bin 85, against
-83.40 dB at bin 37 (tt, model, CI bee085f). The lowest is 77.59 dB at bin 83 at ss_cold, below the 78 dB that the
-specification holds at bin 37. The ideal loop, with no noise and no circuit error (``pydsm``'s ``simulateDSM`` on
+the band, and at -3 dBFS in fast mode the SNDR dips to 79.02 dB at bin 83 and 79.54 dB at bin 85, against
+82.47 dB at bin 37 (tt, model, CI c3b5f32). The lowest over the corners is 78.30 dB at bin 85 at ff_cold, 0.3 dB
+above the 78 dB that the specification holds at bin 37; in CI bee085f it was 77.59 dB at bin 83 at ss_cold, so
+these figures move by a dB from one noise draw to another. The ideal loop, with no noise and no circuit error (``pydsm``'s ``simulateDSM`` on
 the same coefficients, which the model equals bit for bit), gives about 78.2 dB at bin 83 and 79.9 dB at bin 85
 against 84.8 dB at bin 37; the unit test ``test_ideal_loop_dips_near_a_third_of_the_band`` holds the first two
 within 0.5 dB. The dip belongs to the single-bit second-order loop at this level, not to the circuit. The
@@ -243,7 +246,7 @@ Plots
 -----
 
 The plots are generated files, drawn by ``doc/plots.py`` from the output folders of a run, and never from
-committed data. The ones below come from the sign-off folder of CI bee085f, with the command
+committed data. The ones below come from the sign-off folder of CI c3b5f32, with the command
 ``make plots RUN=".../build/signoff/sdadc"`` (model bench and ``settle1`` at tt). The target takes ``CORNER`` (tt by
 default) and fails when an input is missing.
 
@@ -251,7 +254,7 @@ default) and fails when an input is missing.
 
 Output spectrum of the model at -3 dBFS, bin 37, in both modes (tt). The spectrum is scaled so that a sine reads
 its level in its peak bin. The Hann window spreads noise over 1.5 bins. Bins 0 and 1 hold the input offset that the
-model takes from the integ1 transient at tt (-0.22 mV in fast mode, 1.08 mV in low-power mode), and SNDR leaves
+model takes from the integ1 transient at tt (0.053 mV in fast mode, 0.029 mV in low-power mode), and SNDR leaves
 out bins 0 to 2.
 
 .. image:: model_sndr_level.png
@@ -268,5 +271,6 @@ of 1% um / sqrt(area) around the extracted ratios, and the legend gives the SNDR
 .. image:: integ1_settling.png
 
 Settling of the extracted integ1 for the largest step (u = +FS against v = -1) in both modes at tt. The dotted
-lines are the settling limits and the dashed line is the 0.05% band. CI bee085f gave 41.07 ns in fast mode and
-114.76 ns in low-power mode at tt.
+lines are the settling limits and the dashed line is the 0.05% band. The step is the last p2 of the deck, four
+clocks or more after the power-up reset's release. CI c3b5f32 gave 42.14 ns in fast mode and 118.27 ns in
+low-power mode at tt.

@@ -159,12 +159,14 @@ def settling(path):
     rises = rising_edges(time, p2, vdd / 2)
     if not rises.size:
         raise PlotError(f"{path}: p2 never rises")
-    settled = settle_ns(time, vout, p2, vdd)
+    # the step is the last p2, which the deck holds closed; the ones before it are the warm-up
+    step = rises[-1]
+    settled = settle_ns(time, vout, p2, vdd, start=float(np.nextafter(step, -np.inf)))
 
-    tail = time >= time[-1] - 0.05 * (time[-1] - rises[0])
+    tail = time >= time[-1] - 0.05 * (time[-1] - step)
     final = float(np.mean(vout[tail]))
-    start = float(np.interp(rises[0], time, vout))
-    since = (time - rises[0]) * 1e9
+    start = float(np.interp(step, time, vout))
+    since = (time - step) * 1e9
     error = np.abs(vout - final) / abs(final - start) * 100
     return since, vout, error, settled
 

@@ -161,3 +161,8 @@ project's row ``integ2_c1``, whose deck (two copies of the second integrator wit
 the difference of their ramps) takes about 2 minutes of one core a mode. Scratch runs at tt: c1 = 0.512 in both
 modes as built and 1.019 with the fault, against 0.475 to 0.525. The model still reads the capacitors as drawn,
 so a doubled Cs2 also fails ``sndr_fast``; only the gate that the fault names moved.
+
+The clean-clone CI of commit c3b5f32, which carries this change, took 3298 s (55 minutes) on a fast day (1.58 to
+1.73 ms of CPU a Newton iteration in its modulator runs). Its faults of ``signoff/sdadc.toml`` took 393 s, from
+48.5 to 55 minutes, against 1284 s in the CI of bee085f; the modulator runs still set most of the time (5.6 to
+39.5 minutes), and the stages are tabled in the README's section "Benchmark".

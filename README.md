@@ -21,71 +21,83 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit bee085f on a clean clone here on 2026-12-22, with an empty
-HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations.
-Both ended in SIGNOFF PASS: `signoff/integ1.toml`, and `signoff/sdadc.toml` with all 22 of its rows met, the SNDR
-rows of the model and its agreement with the transistors among them, and its three planted faults caught. The run
-took 7721 s (129 minutes), over the 75-minute aim (below). All sixteen
-modulator runs completed. Six of them halted on a time step on the way, 16 times in all (the four at ff_cold, one
-at ss_cold and one at tt), and went on from a saved state, or, when the halt came before the first save, ran again
-from the start at a tighter tolerance. Each corner
-column is the worst value at that corner over both modes and, where they apply, both inputs, both supply ramps
-or the 16 mismatch samples. The netlist column says what was simulated. "Extracted" means the drawn `integ1`
-from its capacitance-only extraction, with every other block from its schematic. The OTA and CMFB rows come from
-the leaf schematics in the AC benches, whose OTA1 networks carry the wiring capacitance that the extraction
-gives (135 fF at each summing node, 145 fF at each output). "Model" is the Python model with its parameters from
-block simulations at the same corner and integ1's capacitors from the extraction (below).
+The figures below come from the `.ci/run` of commit c3b5f32 on a clean clone here on 2026-12-22, with an empty
+HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations and took
+3298 s (55 minutes). `signoff/integ1.toml` ended in SIGNOFF PASS. `signoff/sdadc.toml` ended in SIGNOFF OPEN,
+not signed off: 26 of its 27 rows were met, every locked row among them, with its goal and its three planted
+faults caught, and the row of the project's own `ref_settle` was missed and stands in `signoff/pending` (below).
+All sixteen modulator runs completed; the four at ff_cold halted on a time step eight times in all and went on
+from a saved state. Each corner column is the worst value at that corner over both modes and, where they apply,
+both inputs, both supply ramps or the 16 mismatch samples. The netlist column says what was simulated.
+"Extracted" means the drawn `integ1` from its capacitance-only extraction, with every other block from its
+schematic. The OTA and CMFB rows come from the leaf schematics in the AC benches, whose OTA1 networks carry the
+wiring capacitance of the drawn cell (160 fF at each summing node, 185 fF at each output). "Model" is the
+Python model with its parameters from block simulations at the same corner and integ1's capacitors from the
+extraction (below). The rows marked "own" are the project's own, in `signoff/sdadc.toml`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR at -3 dBFS, bin 37, fast (`sndr_fast`) | ≥ 78 | 83.40 | 84.44 | 83.69 | 84.10 | dB | model |
-| Peak SNDR at -3 dBFS, bin 37, low power (`sndr_lp`) | ≥ 78 | 83.75 | 84.29 | 82.86 | 83.07 | dB | model |
-| SNDR that 190 of 200 mismatch draws reach, worse mode (`sndr_mismatch`) | ≥ 75 | 82.56 | 82.83 | 82.27 | 82.67 | dB | model |
-| Stretch SNDR at tt, fast and low power (`sndr_fast_stretch`, `sndr_lp_stretch`, not gating) | ≥ 86 | 83.40, 83.75 | | | | dB | model |
-| Model against transistors, weighted bitstream mean (`model_agreement`) | ≤ 0.5 | 0.21 | 0.17 | 0.18 | 0.27 | % FS | model, extracted |
+| Peak SNDR at -3 dBFS, bin 37, fast (`sndr_fast`) | ≥ 78 | 82.47 | 83.67 | 82.88 | 84.35 | dB | model |
+| Peak SNDR at -3 dBFS, bin 37, low power (`sndr_lp`) | ≥ 78 | 83.90 | 83.22 | 81.92 | 83.38 | dB | model |
+| SNDR that 190 of 200 mismatch draws reach, worse mode (`sndr_mismatch`) | ≥ 75 | 81.87 | 82.11 | 81.63 | 82.14 | dB | model |
+| Stretch SNDR at tt, fast and low power (`sndr_fast_stretch`, `sndr_lp_stretch`, not gating) | ≥ 86 | 82.47, 83.90 | | | | dB | model |
+| Model against transistors, weighted bitstream mean (`model_agreement`) | ≤ 0.5 | 0.036 | 0.024 | 0.024 | 0.036 | % FS | model, extracted |
 | OTA1 DC gain (`ota1_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
 | OTA2 DC gain (`ota2_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
-| OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.5 | 82.9 | 84.1 | 80.4 | deg | schematic |
-| OTA2 phase margin, lower of p1 and p2 (`ota2_pm`) | ≥ 60 | 72.9 | 73.3 | 73.8 | 71.6 | deg | schematic |
-| CMFB1 phase margin in hold (`cmfb1_pm`) | ≥ 45 | 86.3 | 86.3 | 86.9 | 85.9 | deg | schematic |
-| CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 69.2 | 69.5 | 69.5 | 69.0 | deg | schematic |
-| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 41.1 | 50.0 | 52.7 | 32.2 | ns | extracted |
-| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 115 | 147 | 136 | 94.6 | ns | extracted |
-| Bitstream mean error at ±0.5 FS, read from `bs_core` (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.23 | 0.21 | 0.19 | 0.24 | % FS | extracted |
-| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.51 | | | | % FS | extracted |
-| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.74 | | | | % FS | extracted |
-| Power, fast (`power_fast`) | ≤ 2.4 | 1.33 | | | | mW | extracted |
-| Power, low power (`power_lp`) | ≤ 0.7 | 0.357 | | | | mW | extracted |
+| OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.8 | 83.4 | 84.4 | 80.9 | deg | schematic |
+| OTA2 phase margin, lower of p1 and p2 (`ota2_pm`) | ≥ 60 | 73.4 | 73.7 | 74.3 | 72.1 | deg | schematic |
+| CMFB1 phase margin in hold (`cmfb1_pm`) | ≥ 45 | 86.8 | 86.8 | 87.4 | 86.2 | deg | schematic |
+| CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 70.5 | 70.7 | 70.8 | 70.3 | deg | schematic |
+| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 42.1 | 51.1 | 52.9 | 33.7 | ns | extracted |
+| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 118 | 152 | 140 | 96.5 | ns | extracted |
+| Bitstream mean error at ±0.5 FS, read from `bs_core` (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.073 | 0.097 | 0.073 | 0.073 | % FS | extracted |
+| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.387 | | | | % FS | extracted |
+| Input offset, signed mean of the 16 samples (`offset_mean`, own) | -0.25 to 0.25 | +0.110 | | | | % FS | extracted |
+| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.459 | | | | % FS | extracted |
+| Power, fast (`power_fast`) | ≤ 2.4 | 1.390 | | | | mW | extracted |
+| Power, low power (`power_lp`) | ≤ 0.7 | 0.417 | | | | mW | extracted |
 | Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us | schematic |
+| integ2 charge gain c1 (`integ2_c1`, own) | 0.475 to 0.525 | 0.513 | 0.508 | 0.509 | 0.515 | | schematic |
+| VCMI buffer phase margin (`vcmi_buffer_pm`, own) | ≥ 60 | 70.5 | 68.6 | 74.1 | 66.5 | deg | schematic |
+| VCMO buffer phase margin (`vcmo_buffer_pm`, own) | ≥ 60 | 69.9 | 69.8 | 73.2 | 66.5 | deg | schematic |
+| Reference and summing nodes in band after the ramp (`ref_settle`, own, **not met**) | ≤ 3 | > 225 | > 225 | > 225 | > 225 | us | extracted |
 | Decimator words that differ from the reference (`decimator_bench`) | 0 | 0 | | | | words | RTL |
 | Cycles after reset with an unknown output bit (`decimator_reset`) | 0 | 0 | | | | cycles | RTL |
 | Worst setup or hold slack, slow and fast libraries (`decimator_slack`) | ≥ 0 | 0.087 | | | | ns | routed |
 | Routing, DRC and antenna violations (`decimator_violations`) | 0 | 0 | | | | | routed |
 
-The power rows are specified at tt; the other corners drew 0.90 and 0.24 mW (ss_cold), 1.21 and 0.32 mW
-(ss_hot), and 1.52 and 0.41 mW (ff_cold) in fast and low-power mode. The start-up figure is 0 at every corner and
-both ramps because the core current is already within its 5% band when vdd passes 90%. The worst offset of the
-extracted `integ1`, 0.51% FS, is 0.01 over the 0.5% FS that the plan allots to it and within its 1% limit; the
-schematic had given 0.28% FS in the CI run of commit ebc2a59. The extracted devices have other names and
-junction geometry, and whether the rise comes from the layout or from other draws of the same seed was not
-separated. The settling and offset rows of this table were taken before VCMI and VCMO had settled from the cold start
-(VCMI about 0.3 V over VREF/2 when the step comes). Commit 1367e94 buffers VCMI and VCMO, adds a power-up reset
-and balances the drawn summing nodes; scratch runs of it at tt on the extracted `integ1` (not yet a clean-clone CI
-run) read, at the running operating point: offset worst of 16 samples 0.387% FS (old 0.51), mean of the 16
-signed samples +0.110% FS, nominal offset with no mismatch -0.0032% FS (+0.0023% FS at ss_hot), settling 42.1 ns
-fast and 118.3 ns in low-power mode, power 1.390 and 0.417 mW, worst tt mean error 0.073% FS, so an untrimmed
-total of about 0.46% FS (old 0.74). The row `ref_settle` (3 us) is not met: the reference nodes settle in about
-3 us, but the summing-node common modes run 8 to 39 mV off VCMI while clocked (note "Summing-node common mode
-while running"; note "Offset at the running operating point").
-The stretch SNDR rows (86 dB at tt) are printed and gate nothing; the model misses them by 2.3 to 2.6 dB, and the
-ideal loop itself reads 84.8 dB at this tone. The decimator rows have no process corner: the Icarus bench and the reset test run the RTL,
-and the flow's slack is the worse of its slow and fast library corners, here the hold-type removal check of
-`rst_n` at the fast corner, which has a minimum input delay of 0 ns.
+The power rows are specified at tt; the other corners drew 0.94 and 0.28 mW (ss_cold), 1.27 and 0.38 mW
+(ss_hot), and 1.59 and 0.48 mW (ff_cold) in fast and low-power mode. The start-up figure is 0 at every corner and
+both ramps because the core current is already within its 5% band when vdd passes 90%.
+
+Every `integ1` figure of this run is taken at the running operating point: VCMI and VCMO come from buffers, a
+power-up reset holds the summing nodes at VCMI and the outputs at VCMO until a timer in `bias` releases it
+(1.88 us after the start of the supply ramp at tt, 1.76 to 2.34 us over the corners, in the `settle1` runs of
+this CI), and `settle1`, `offset` and the model's step run count their warm-up from that release. The worst
+offset of the 16 mismatch samples is 0.387% FS, and their signed mean, the systematic part, +0.110% FS. With no
+mismatch, a scratch run of the offset deck on the extracted `integ1` at commit 1367e94 (whose circuit and
+layout this commit keeps) read -0.0032% FS at tt and +0.0023% FS at ss_hot. The untrimmed total at tt, the worst
+offset plus the worst mean error, is 0.459% FS against the 1% FS goal. Before the reset and the balanced drawing
+the same rows read 0.51% FS and 0.74% FS (CI bee085f), taken while VCMI was still some 0.3 V above VREF/2 (notes
+"Offset at the running operating point" and "Reference nodes settle after the warm-up").
+
+The row `ref_settle` (3 us or less) is not met, and the bench prints the whole record, 56.3 us fast and 225.4 us
+in low-power mode, as a lower bound. The reference nodes settle in about 3 us, but while the loop is clocked the
+summing-node common modes sit off VCMI by more than 5 mV: a scratch run of the offset deck at tt without
+mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at the ends of p1 and p2. Three
+recorded attempts (a dummy on CMFB's `cmc` switch, dummies on the summing plates, NMOS-only summing switches)
+brought OTA1's within about 5 mV but left OTA2's at -15.6 mV in p1 (note "Summing-node common mode while
+running").
+
+The stretch SNDR rows (86 dB at tt) are printed and gate nothing; the model misses them by 2.1 to 3.5 dB, and
+the ideal loop itself reads 84.8 dB at this tone. The decimator rows have no process corner: the Icarus bench and
+the reset test run the RTL, and the flow's slack is the worse of its slow and fast library corners, here the
+hold-type removal check of `rst_n` at the fast corner, which has a minimum input delay of 0 ns.
 
 The input pair of OTA1 has gm = 416 uS per device at ss_hot in fast mode (166 uS in low-power mode), against the
-settling floor of 250 uS at the full tail. OTA2 has exactly half of that. Every AC bench held its output common
-mode within 0.51 mV of VCMO and its OTA input common mode within 3.4 mV of VCMI. CMFB2's `cmc` stayed at least
-52 mV from the end of its range (low-power mode at ss_cold).
+settling floor of 250 uS at the full tail. OTA2 has exactly half of that. In CI c3b5f32 every AC bench held its output
+common mode within 0.51 mV of VCMO and its OTA input common mode within 4.3 mV of VCMI (CMFB2's bench at ss_hot in
+low-power mode), and CMFB2's `cmc` stayed at least 52 mV from the end of its range.
 
 ### The model
 
@@ -238,6 +250,32 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 | `doc/` | the datasheet with its plots and their generators, the design review table, the crossings table, the layout picture and the notes on design failures |
 
 ## Benchmark
+
+The `.ci/run` of commit c3b5f32 on a clean clone took 3298 s (55 minutes) on this 8-core machine on 2026-12-22,
+on a fast day: a Newton iteration of the modulator deck cost 1.58 to 1.73 ms of CPU (1.56 to 1.59 ms in a
+scratch run at tt earlier that day). Each of the sixteen modulator runs took 512,289 to 565,660 Newton
+iterations, 1773 to 1957 a clock cycle, over 317 transistors (279 in the loop on the extracted `integ1`, the
+level shifter's 4 and the decimator flip-flop's 34), so 562,000 to 620,000 device evaluations a clock; their
+ngspice runs took 838 to 971 s of CPU each and their own block runs for `model_gap_pct` 78 to 89 s more. The
+stages, read from the times of the CI's run folders (minutes from the start of `.ci/run`; one run holds one core):
+
+| Stage | Runs | Start | End | Summed run time |
+|---|---|---|---|---|
+| Set-up, netlists, layout, pytest | | 0 | 1.3 | |
+| AC benches (`ota1`, `ota2`, `cmfb1`, `cmfb2`) | 32 | 1.3 | 2.4 | 234 s |
+| Model bench, four corners | 4 | 1.3 | 5.9 | 1,061 s |
+| `settle1`, both configurations, and the `integ1` fault | 12 | 1.3 | 5.9 | 1,587 s |
+| Modulator runs | 16 | 5.6 | 39.5 | 15,511 s |
+| Offset samples | 16 | 36.8 | 46.5 | 3,139 s |
+| `bias`, `integ2`, `refbuf`, decimator | 33 | 43.1 | 48.4 | 1,209 s |
+| Flow, on every core | 1 | 44.2 | 47.2 | 180 s |
+| Faults of `signoff/sdadc.toml`, two cores each | 25 | 48.5 | 55.0 | 1,011 s |
+
+Against the budget of the plan (section "CI time"), the modulator runs cost 15,511 s against 9,000 and the
+offset samples 3,139 s against 1,800; the faults now take 6.5 minutes where the model fault alone took 21 in CI
+bee085f, since the planted Cs2 fault is caught by the short `integ2` deck (note "CI time", section "The fault on
+a short bench"). The previous commit's landing CI did not finish within the 120-minute limit, on a day of a
+slower machine; on a day of 2.8 ms an iteration, with every stage slowed alike, this run would take about 93 minutes.
 
 One modulator run is 289 clock cycles after 1 us of power-up, on the extracted `integ1`. In the clean-clone CI
 run of commit 7d747c0 the sixteen runs took 358 to 388 accepted time steps a cycle and 1984 to 2727 s of CPU
