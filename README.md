@@ -133,8 +133,8 @@ The planted fault `integ2_cs2_doubled` gives Cs2 four units a side in place of t
 the project's row `integ2_c1`: the `integ2` deck runs two copies of the second integrator on the same bias and
 clocks, with x1 held at +0.1 V and -0.1 V differential and the DAC alternating, and reads c1 from the difference
 of their output ramps over eight cycles after the reset's release and four warm-up clocks, so that the DAC steps
-and the offset drop out. In scratch runs here at tt (commit of this paragraph's change, not yet a CI run) it read
-c1 = 0.512 in both modes, and 1.019 with the fault, against 0.475 to 0.525. The fault used to be aimed at
+and the offset drop out. In CI c3b5f32 it read c1 = 0.508 to 0.515 over the corners and
+modes, and 1.013 to 1.027 with the fault, against 0.475 to 0.525. The fault used to be aimed at
 `sndr_fast`, where it ran the model bench again at every corner after the rows and set the end of the CI (note
 "CI time"); the model still reads the capacitors as drawn, and with the fault its SNDR at -3 dBFS fell to 48.9 dB
 in fast mode at tt (CI bee085f).
