@@ -241,6 +241,8 @@ covering test belongs to a later part of the work say so, and the missing part s
      - The power-up reset (U1) holds the summing nodes at VCMI and the outputs at VCMO until the references are
        in band, and is released by a timer on the bias core's current, after the buffers have settled.
      - ``ref_settle`` includes the summing-node common mode of OTA1 and OTA2, at every corner in both modes.
+       The row is not met in CI c3b5f32: the summing-node common modes stay more than 5 mV off VCMI while
+       clocked, and it is pending as ``sdadc:spec:ref_settle``.
    * - V2
      - An output chopper at the folding nodes would chop only the input pair.
      - high
