@@ -237,7 +237,7 @@ VCMI, each read 1 ns before every clock edge. The project's row asks for 3 us or
 VCMO settle in about 3 us at tt, but once the loop runs the summing-node common modes sit off VCMI (a scratch
 run of the offset deck at tt without mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at
 the ends of p1 and p2), so the bench prints the whole record as a lower bound. The cause is charge that the phase edges put
-on the floating summing nodes, and three attempts to mend it have not brought OTA2's within 5 mV (note
+on the floating summing nodes, and four attempts to mend it have not brought OTA2's within 5 mV (note
 "Summing-node common mode while running"). A common-mode error at the summing nodes is not a differential error
 by itself; it reaches the output only through mismatch, which the offset rows measure at the running operating
 point.

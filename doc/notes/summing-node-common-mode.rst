@@ -110,11 +110,41 @@ the end of p2 moves it 1.6 mV a femtocoulomb; with the summing switch halved, wh
 than that switch's channel holds, which points at CMFB2 and OTA2's own input pair (the step of ``cmc`` at the
 end of p2 moves the pair's sources, and the gates follow through Cgs) rather than at the switches.
 
+Attempt 4, NMOS-only switches with NMOS-only dummies, and what OTA2 shows
+-------------------------------------------------------------------------
+
+Same deck and conditions, with attempt 1's CMFB in both integrators, the summing-plate switches NMOS-only
+(3 um in integ1, 1.5 um in integ2) and NMOS-only half-size dummies (1.5 um and 0.75 um by 0.45 um, source and
+drain on the node, gate on the complementary phase):
+
+=================================================================  ==============  ==============
+Copy                                                               OTA1            OTA2
+=================================================================  ==============  ==============
+dummies on Cs's top plate and on the summing node                  +1.7 / -2.5     -14.5 / -3.7
+dummies on the summing node only                                   -2.0 / -5.5     -19.0 / -7.6
+=================================================================  ==============  ==============
+
+The first copy brings OTA1's summing common mode within 5 mV at both phase ends, the first copy here to do so,
+but OTA2's stays 14.5 mV off at the end of p1. Two more copies, with the circuit as built otherwise, point at
+where OTA2's error comes from:
+
+* Ci2 doubled to 8 units a side (which also halves c1, so only as a probe): OTA2's p2 level stays at -16.7 mV,
+  and the step from p2 to p1 turns from -7.0 to +3.3 mV. So the p2 level is set by the charge balance of Cs2
+  and Ca2 (integ1's output common mode at the end of p1, which Cs2 samples, and the switches' charge over
+  Cs2 + Ca2), and the p1 step by charge that lands on the floating summing node at the end of p2.
+* CMFB2's ``cmc`` switch as an ideal switch: integ2's output common mode at the end of p2 comes to -1.2 mV
+  (from -15.8), but OTA2's summing common mode stays at -15.8 mV in p2 and goes to -35.3 mV in p1. CMFB2's
+  switch sets integ2's output level, not its summing level.
+
+With the summing switch halved and its dummy in place, the dummy moved OTA2's p1 level by only 1 mV, so about
+8 fC still reaches OTA2's summing node at the end of p2 from somewhere other than that switch; OTA2's PMOS input
+pair (50 um by 1 um a side, about 170 fF of Cgs against Ci2's 610 fF) is the next thing to read.
+
 Where the row stands
 --------------------
 
-After three recorded attempts the row ``ref_settle`` is still missed: the reference nodes settle within about
-3 us, but the best copy leaves OTA2's summing common mode about 16 mV off VCMI at the end of p1, and the
+After four recorded attempts the row ``ref_settle`` is still missed: the reference nodes settle within about
+3 us, but the best copy (attempt 4) leaves OTA2's summing common mode 14.5 mV off VCMI at the end of p1, and the
 modulator bench prints the whole record. The row stays in ``signoff/pending``. The next step that these runs
 point at is OTA2's side: what its CMFB and its input pair put on the floating summing node at the end of p2,
 read device by device in a probe of OTA2's currents across that edge.

@@ -84,10 +84,10 @@ the same rows read 0.51% FS and 0.74% FS (CI bee085f), taken while VCMI was stil
 The row `ref_settle` (3 us or less) is not met, and the bench prints the whole record, 56.3 us fast and 225.4 us
 in low-power mode, as a lower bound. The reference nodes settle in about 3 us, but while the loop is clocked the
 summing-node common modes sit off VCMI by more than 5 mV: a scratch run of the offset deck at tt without
-mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at the ends of p1 and p2. Three
-recorded attempts (a dummy on CMFB's `cmc` switch, dummies on the summing plates, NMOS-only summing switches)
-brought OTA1's within about 5 mV but left OTA2's at -15.6 mV in p1 (note "Summing-node common mode while
-running").
+mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at the ends of p1 and p2. Four
+recorded attempts (a dummy on CMFB's `cmc` switch, dummies on the summing plates, NMOS-only summing switches,
+and those with NMOS-only dummies), all scratch copies of the netlists, brought OTA1's within 2.5 mV but left
+OTA2's at -14.5 mV in p1 (note "Summing-node common mode while running").
 
 The stretch SNDR rows (86 dB at tt) are printed and gate nothing; the model misses them by 2.1 to 3.5 dB, and
 the ideal loop itself reads 84.8 dB at this tone. The decimator rows have no process corner: the Icarus bench and
