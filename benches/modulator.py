@@ -31,9 +31,15 @@ from sdadc.blocks import (
     loop_capacitors,
     spiceinit_text,
 )
-from sdadc.measure import captured_bits, model_gap_pct, register_disagreements
+from sdadc.measure import (
+    captured_bits,
+    model_gap_pct,
+    model_gap_signed_pct,
+    register_disagreements,
+)
 from sdadc.model import ModelError
 from sdadc.model import run as run_model
+from sdadc.netlist import NetlistError, deck_transistors, subcircuits
 
 CLOCK_HZ = {0: 5.12e6, 1: 1.28e6}
 INPUT_CM = 0.6
@@ -90,6 +96,17 @@ def stdcell_library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELL
 
 
+def transistors(folder):
+    """Transistor instances of the deck in folder, read through its included netlists."""
+    deck = (folder / DECK).read_text()
+    library = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            library.update(subcircuits(Path(words[1]).read_text()))
+    return deck_transistors(deck, library)
+
+
 def deck_text(corner, header, netlist, vdd, vref, vddd, dcin, lp, period, stop):
     high = period / 2 - 1e-9
     step = period / 100
@@ -144,8 +161,13 @@ rdclk dclk_source dclk {BENCH_R} r=50
 
 
 def checkpoint_times(period, stop):
-    """Times of the state saves, every CHECKPOINT_CYCLES cycles once clocked."""
-    times = []
+    """Times of the state saves: one cycle after the switch of tolerance, then every
+    CHECKPOINT_CYCLES cycles.
+
+    A reltol set by `option` reaches the saved state only once the run has resumed with it, so the
+    first save comes a cycle after the switch rather than at it.
+    """
+    times = [ACCURATE_UNTIL + period]
     at = ACCURATE_UNTIL + CHECKPOINT_CYCLES * period
     while at < stop - CHECKPOINT_CYCLES * period / 2:
         times.append(at)
@@ -436,10 +458,13 @@ def run():
     site = Corner(corner, header, netlist, vdd, vref, temp)
     model, block_cpu = model_bits(folder, site, lp, dcin)
     gap = model_gap_pct(bits, model)
+    signed_gap = model_gap_signed_pct(bits, model)
+    devices = transistors(folder)
 
     print(f"mean_error_pct = {error:.6g}")
     print(f"power_mw = {power:.6g}")
     print(f"model_gap_pct = {gap:.6g}")
+    print(f"model_gap_signed_pct = {signed_gap:.6g}")
     print(f"ref_settle_us = {settle:.6g}")
     if not settled:
         print("modulator: the reference nodes or the summing nodes are out of band at the end of "
@@ -449,6 +474,8 @@ def run():
           f"the run used {describe(attempt)}", file=sys.stderr)
     print(f"modulator: {iterations:.0f} Newton iterations, {iterations / cycles:.0f} a cycle, "
           f"{loop_cpu / iterations * 1e3:.2f} ms of cpu an iteration", file=sys.stderr)
+    print(f"modulator: {devices} transistors, {iterations / cycles * devices:.0f} device "
+          f"evaluations a cycle", file=sys.stderr)
     print(f"modulator: the model's own mean error is {mean_error_pct(model, dcin):.4g}% FS",
           file=sys.stderr)
     print(f"modulator: the model's block runs took {sum(block_cpu.values()):.1f} s cpu ("
@@ -459,7 +486,7 @@ def run():
 def main():
     try:
         run()
-    except (BenchFailure, BlockError, ModelError, OSError, ValueError) as error:
+    except (BenchFailure, BlockError, ModelError, NetlistError, OSError, ValueError) as error:
         print(f"modulator: {error}", file=sys.stderr)
         return 1
     return 0

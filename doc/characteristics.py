@@ -36,6 +36,10 @@ ROWS = [
      "0"),
     ("OTA1 input pair gamma, .noise against 4kT gm", "model:gamma_ota1", "model", "0"),
     ("Model against transistors, weighted bitstream mean", "model_agreement", "extracted", None),
+    ("Model against transistors, offset part (half the sum of the signed gaps at ±0.5 FS)",
+     "split:offset", "extracted", None),
+    ("Model against transistors, gain part (half the difference of the signed gaps)", "split:gain",
+     "extracted", None),
     ("Bitstream mean error at ±0.5 FS", "dc_mean", "extracted", None),
     ("Input offset, worst of 16 mismatch samples", "offset", "extracted", None),
     ("Input offset, signed mean of the 16 samples (systematic)", "offset_mean", "extracted", None),
@@ -100,6 +104,31 @@ def model_figures(folder, name):
     return values
 
 
+def gap_split(folder, part):
+    """(corner, mode, value) of the offset or gain part of the transistors' signed model gap.
+
+    The signed gaps g at +0.5 and -0.5 FS split into an offset (g+ + g-) / 2 and a gain part
+    (g+ - g-) / 2, both in % FS.
+    """
+    values = []
+    for corner in CORNERS:
+        for mode in MODE:
+            gaps = {}
+            for dcin in ("0.5", "-0.5"):
+                log = folder / "spec" / "modulator" / f"{corner}_dcin_{dcin}_lp_{mode}" / "command.log"
+                if not log.is_file():
+                    raise SystemExit(f"no {log}")
+                for line in log.read_text().splitlines():
+                    found = FIGURE.match(line.strip())
+                    if found and found.group(1) == "model_gap_signed_pct":
+                        gaps[dcin] = float(found.group(2))
+                if dcin not in gaps:
+                    raise SystemExit(f"no model_gap_signed_pct in {log}")
+            sign = 1 if part == "offset" else -1
+            values.append((corner, mode, (gaps["0.5"] + sign * gaps["-0.5"]) / 2))
+    return values
+
+
 def number(value):
     return f"{value:.3g}" if abs(value) < 0.01 or abs(value) >= 1e4 else f"{value:.4g}"
 
@@ -112,7 +141,12 @@ def table(run, sdadc, integ1):
              "   * - Parameter", "     - Corner, mode", "     - Value", "     - Limit", "     - Unit",
              "     - Source", "     - Run"]
     for label, name, source, mode in ROWS:
-        if name.startswith("model:"):
+        if name.startswith("split:"):
+            values = gap_split(sdadc, name[len("split:"):])
+            spec = {}
+            unit = "% FS"
+            pick = lambda entries, key: max(entries, key=lambda entry: abs(key(entry)))
+        elif name.startswith("model:"):
             figure = name[len("model:"):]
             values = [(corner, mode, value) for corner, value in model_figures(sdadc, figure)]
             spec = {}

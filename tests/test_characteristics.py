@@ -61,3 +61,33 @@ def test_missing_corner_or_row_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(module, "ROWS", [("Gain", "ota1_gain", "schematic", None)])
     with pytest.raises(SystemExit):
         module.table("CI abc", folder, tmp_path / "integ1")
+
+
+def test_model_gap_splits_into_offset_and_gain(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module, "ROWS", [("Offset", "split:offset", "extracted", None),
+                                         ("Gain", "split:gain", "extracted", None)])
+    sdadc = run_folder(tmp_path, [], {})
+    for corner in module.CORNERS:
+        for mode in ("0", "1"):
+            for dcin, gap in (("0.5", 0.3), ("-0.5", -0.1)):
+                if corner == "ss_hot" and mode == "1":
+                    gap *= 2
+                folder = sdadc / "spec" / "modulator" / f"{corner}_dcin_{dcin}_lp_{mode}"
+                folder.mkdir(parents=True)
+                (folder / "command.log").write_text(f"model_gap_pct = {abs(gap)}\n"
+                                                    f"model_gap_signed_pct = {gap}\n")
+    text = module.table("CI abc", sdadc, tmp_path / "integ1")
+    entries = [[cell.strip() for cell in block.split("\n     - ")]
+               for block in text.split("   * - ")[2:]]
+    assert entries[0][1:3] == ["tt, fast", "0.1"]
+    assert entries[1][1:3] == ["worst, ss_hot, low power", "0.2"]
+    assert entries[2][1:3] == ["tt, fast", "0.2"]
+    assert entries[3][1:3] == ["worst, ss_hot, low power", "0.4"]
+
+
+def test_missing_signed_gap_fails(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module, "ROWS", [("Offset", "split:offset", "extracted", None)])
+    with pytest.raises(SystemExit):
+        module.table("CI abc", run_folder(tmp_path, [], {}), tmp_path / "integ1")

@@ -17,6 +17,7 @@ from sdadc.measure import (  # noqa: E402
     SETTLE_CYCLES,
     captured_bits,
     model_gap_pct,
+    model_gap_signed_pct,
     register_disagreements,
 )
 
@@ -64,6 +65,14 @@ def test_gap_ignores_the_settling_cycles_and_what_follows():
 def test_gap_of_opposite_full_scales():
     ones = np.ones(SETTLE_CYCLES + MEASURED_CYCLES)
     assert model_gap_pct(ones, -ones) == pytest.approx(200)
+
+
+def test_signed_gap_takes_the_circuit_less_the_model():
+    ones = np.ones(SETTLE_CYCLES + MEASURED_CYCLES)
+    lower = flipped(ones, SETTLE_CYCLES + 127)
+    expected = 2 * 128 / TOTAL_WEIGHT * 100
+    assert model_gap_signed_pct(ones, lower) == pytest.approx(expected, rel=1e-12)
+    assert model_gap_signed_pct(lower, ones) == pytest.approx(-expected, rel=1e-12)
 
 
 def test_gap_needs_every_cycle():

@@ -26,10 +26,10 @@ def prepare(module, folder, halt):
     return module.checkpoint_times(PERIOD, STOP)
 
 
-def test_checkpoints_every_four_cycles(monkeypatch):
+def test_checkpoints_a_cycle_after_the_switch_then_every_four_cycles(monkeypatch):
     module = bench(monkeypatch)
     times = module.checkpoint_times(PERIOD, STOP)
-    assert np.allclose(times, [60e-9, 100e-9, 140e-9])
+    assert np.allclose(times, [30e-9, 60e-9, 100e-9, 140e-9])
 
 
 def test_halt_at_the_same_point_takes_each_split_then_gives_up(monkeypatch, tmp_path):
@@ -39,18 +39,28 @@ def test_halt_at_the_same_point_takes_each_split_then_gives_up(monkeypatch, tmp_
     with pytest.raises(module.StepStop) as halt:
         module.simulate_attempt(folder, (1e-4, 1e-3), times, STOP, PERIOD)
     assert halt.value.time == pytest.approx(125e-9)
-    # saved at 60 and 100 ns, halted at 125 ns; three reloads from 100 ns, each with a breakpoint
+    # saved at 30, 60 and 100 ns, halted at 125 ns; three reloads from 100 ns, each with a breakpoint
     # nearer the last accepted point, and the toy's halt does not move
     scripts = [(folder / f"segment-{number}.cmd").read_text() for number in (1, 2, 3, 4)]
     assert scripts[0].splitlines()[2].startswith("source ")
     assert all(script.splitlines()[2].startswith("snload ") for script in scripts[1:])
-    assert all(script.splitlines()[2].endswith("snapshot-1.bin") for script in scripts[1:])
+    assert all(script.splitlines()[2].endswith("snapshot-2.bin") for script in scripts[1:])
     assert all("altermod bench_r tc1=0" in script for script in scripts[1:])
     last, step = module.last_step(folder, 1)
     assert last == pytest.approx(125e-9, abs=2e-9)
     stops = [float(script.split("stop when time > ")[1].split()[0]) for script in scripts[1:]]
     assert stops == pytest.approx([last + split * step for split in module.SPLITS])
     assert not (folder / "segment-5.cmd").exists()
+
+
+def test_halt_soon_after_the_switch_goes_on_from_the_first_save(monkeypatch, tmp_path):
+    module = bench(monkeypatch)
+    folder = tmp_path / "run"
+    times = prepare(module, folder, 45e-9)
+    with pytest.raises(module.StepStop):
+        module.simulate_attempt(folder, (1e-4, 1e-3), times, STOP, PERIOD)
+    script = (folder / "segment-2.cmd").read_text()
+    assert script.splitlines()[2].endswith("snapshot-0.bin")
 
 
 def test_reloaded_chain_joins_like_one_run(monkeypatch, tmp_path):

@@ -52,12 +52,24 @@ set wr_singlescale
 set wr_vecnames
 * power-up and the two step cycles at the deck's reltol, the cycles between
 * at @RELTOL_CLOCKED@
+* After a halt ngspice would go on with the script and run the whole transient again, only for
+* the bench to throw it away, so each leg quits where it stopped short.
 stop when time > @CLOCKED_FROM@
 run
+let reached = time[length(time) - 1]
+if reached < @CLOCKED_FROM@
+  echo integ1 step halted
+  quit
+end
 delete all
 option reltol=@RELTOL_CLOCKED@
 stop when time > @CLOCKED_UNTIL@
 resume
+let reached = time[length(time) - 1]
+if reached < @CLOCKED_UNTIL@
+  echo integ1 step halted
+  quit
+end
 delete all
 option reltol=@RELTOL@
 resume

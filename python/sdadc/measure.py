@@ -68,9 +68,14 @@ def mean_error_pct(bits, dcin):
     return abs(weighted_mean(bits) - dcin) * 100
 
 
+def model_gap_signed_pct(bits, model_bits):
+    """Weighted bitstream mean of bits less that of model_bits, in % FS."""
+    return (weighted_mean(bits) - weighted_mean(model_bits)) * 100
+
+
 def model_gap_pct(bits, model_bits):
     """Magnitude of the difference of two weighted bitstream means, in % FS."""
-    return abs(weighted_mean(bits) - weighted_mean(model_bits)) * 100
+    return abs(model_gap_signed_pct(bits, model_bits))
 
 
 def captured_bits(time, clock, data, level):

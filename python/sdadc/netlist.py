@@ -169,6 +169,35 @@ def switches(element, library):
     return found
 
 
+# Device count
+
+def transistor_instances(library, name, counted=None):
+    """Transistor instances within subcircuit name, through every level below it.
+
+    An instance with a multiplier counts once, since ngspice evaluates its model once.
+    """
+    counted = {} if counted is None else counted
+    if name not in counted:
+        if name not in library:
+            raise NetlistError(f"no subcircuit {name}")
+        total = 0
+        for element in library[name].elements:
+            if MOS.match(element.model):
+                total += 1
+            elif element.name[0] == "x" and element.model in library:
+                total += transistor_instances(library, element.model, counted)
+        counted[name] = total
+    return counted[name]
+
+
+def deck_transistors(deck, library):
+    """Transistor instances that a deck's top-level instances put in the circuit."""
+    top = [parse_element(line) for line in logical_lines(deck) if line.startswith("x")]
+    counted = {}
+    return sum(1 if MOS.match(element.model)
+               else transistor_instances(library, element.model, counted) for element in top)
+
+
 # Integrators
 
 @dataclass
