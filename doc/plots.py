@@ -106,14 +106,29 @@ def read_sweep(path):
     finite(path, data, "level_dbfs", *MODES)
     if any(data[mode].shape != data["level_dbfs"].shape for mode in MODES):
         raise PlotError(f"{path}: levels and SNDR values differ in length")
+    # runs from before the model's state limits carry no clipped shares
+    clipped = [f"clipped_{mode}" for mode in MODES]
+    with np.load(path) as stored:
+        marked = all(key in stored.files for key in clipped)
+    if marked:
+        data.update(load(path, clipped))
+        finite(path, data, *clipped)
+        if any(data[key].shape != data["level_dbfs"].shape for key in clipped):
+            raise PlotError(f"{path}: levels and clipped shares differ in length")
     return data
 
 
 def sweep_plot(data, out):
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    label = "x1 or x2 clipped"
     for mode in MODES:
         axis.plot(data["level_dbfs"], data[mode], "o-", color=COLORS[mode], markersize=4,
                   label=LABELS[mode])
+        held = data.get(f"clipped_{mode}", np.zeros(0)) > 0
+        if np.any(held):
+            axis.plot(data["level_dbfs"][held], data[mode][held], linestyle="none", marker="s",
+                      markersize=9, markerfacecolor="none", markeredgecolor="black", label=label)
+            label = None
     axis.axhline(SNDR_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
     axis.annotate(f"{SNDR_LIMIT_DB} dB at -3 dBFS", (-80, SNDR_LIMIT_DB + 1.5), fontsize=8,
                   color="grey")

@@ -6,7 +6,16 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from sdadc.spectrum import SpectrumError, inband_noise, powers, reached_by, sndr_db, tone, worst  # noqa: E402
+from sdadc.spectrum import (  # noqa: E402
+    SpectrumError,
+    inband_noise,
+    mean_sndr_db,
+    powers,
+    reached_by,
+    sndr_db,
+    tone,
+    worst,
+)
 
 LONG = 2 ** 20  # sixteen times the judged record, so the noise estimate scatters by about 0.1 dB
 
@@ -73,6 +82,33 @@ def test_rows_are_runs():
     assert together[1] - together[0] == pytest.approx(20.0, abs=1.0)
 
 
+
+def test_wide_int8_runs_match_one_at_a_time():
+    rng = np.random.default_rng(8)
+    bits = np.where(tone(37, -3.0) + rng.standard_normal((300, 65536)) > 0, 1, -1).astype(np.int8)
+    signal, noise = powers(bits)
+    assert signal.shape == noise.shape == (300,)
+    for row in (0, 255, 256, 299):
+        alone = powers(bits[row].astype(float))
+        assert (signal[row], noise[row]) == pytest.approx(alone, rel=1e-12)
+
+
+def test_mean_sndr_of_seed_groups():
+    rng = np.random.default_rng(6)
+    sigma = np.repeat([1e-3, 1e-4], 32)[:, None]
+    records = tone(37, -3.0) + sigma * rng.standard_normal((64, 65536))
+    sndr, error = mean_sndr_db(records, 32)
+    signal, noise = powers(records)
+    assert sndr == pytest.approx(db(signal.reshape(2, 32).mean(axis=1) / noise.reshape(2, 32).mean(axis=1)))
+    # white noise over the 248 noise bins of the band's 256
+    expected = db(0.5 * 10 ** (-3 / 10) / (sigma[::32, 0] ** 2 / 128 * 248 / 256))
+    assert sndr == pytest.approx(expected, abs=0.2)
+    assert sndr[1] - sndr[0] == pytest.approx(20.0, abs=0.2)
+    assert np.all((error > 0.03) & (error < 0.12))
+    spread = np.std(sndr_db(records[:32]), ddof=1)
+    assert error[0] == pytest.approx(spread / np.sqrt(32), rel=0.3)
+
+
 @pytest.mark.parametrize("order", ["ascending", "descending", "shuffled"])
 def test_reached_by_190_of_200(order):
     values = 60.0 + 0.1 * np.arange(200)
@@ -107,6 +143,10 @@ def test_worst_of_modes():
     lambda: worst([]),
     lambda: worst([80.0, np.nan]),
     lambda: worst({"fast": 83.0, "lp": None}),
+    lambda: mean_sndr_db(np.tile(tone(37, -3.0), (4, 1)), 1),
+    lambda: mean_sndr_db(np.tile(tone(37, -3.0), (10, 1)), 4),
+    lambda: mean_sndr_db(np.zeros((4, 65536)), 2),
+    lambda: powers(np.array(["a"] * 65536)),
 ])
 def test_garbled_input_fails(call):
     with pytest.raises(SpectrumError):

@@ -168,10 +168,50 @@ def ota_gain(runner, which, lp):
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     deck = "\n".join([f"{which} gain {runner.corner.name} lp={lp}",
                       f".include {runner.corner.header}", f".include {runner.corner.netlist}",
-                      f".param lp={lp}", *body, ".control", f"echo {DONE}", ".endc", ".end", ""])
+                      f".param lp={lp}", *body, ".control", *margin_lines(), f"echo {DONE}",
+                      ".endc", ".end", ""])
     name = f"{which}_gain_lp{lp}"
     _, log = runner.run(name, deck)
     return figures(log, ["gain_db"], name)["gain_db"]
+
+
+# OTA output swing
+
+# output cascodes of the p2 network's OTA in the gain decks, the devices that leave saturation
+# first as the outputs move apart
+CASCODES = {"m6": "nsg13_hv_pmos", "m7": "nsg13_hv_pmos", "m8": "nsg13_hv_nmos",
+            "m9": "nsg13_hv_nmos"}
+
+
+def margin_lines():
+    """Control lines that print the output cascodes' vds - vdsat at the operating point."""
+    lines = []
+    for device, model in CASCODES.items():
+        instance = f"@n.xotaa.x{device}.{model}"
+        lines.append(f"let margin_{device} = {instance}[vds] - {instance}[vdss]")
+    lines.append("print " + " ".join(f"margin_{device}" for device in CASCODES))
+    return lines
+
+
+def ota_swing(runner, which, lp):
+    """Differential output swing (V, peak) of OTA1 or OTA2 from its gain run's operating point.
+
+    Each output moves by half the differential swing and leaves saturation when its cascode's
+    vds - vdsat is used up, so the swing is twice the smallest of the four margins. The gain
+    run must have been made by ota_gain at this corner and mode.
+    """
+    name = f"{which}_gain_lp{lp}"
+    path = runner.folder / name / "deck.log"
+    try:
+        log = path.read_text(errors="replace")
+    except OSError as error:
+        raise BlockError(f"{name}: no log of the gain run ({error})") from None
+    margins = figures(log, [f"margin_{device}" for device in CASCODES], name)
+    smallest = min(margins.values())
+    if smallest <= 0:
+        raise BlockError(f"{name}: an output cascode is out of saturation at the operating point "
+                         f"({smallest:g} V)")
+    return 2 * smallest
 
 
 # OTA noise

@@ -22,6 +22,7 @@ UNITS = {"cs1": 4, "ci1": 16, "cs2": 2, "ci2": 4, "ca2": 1}
 
 SEED = 20480
 CHUNK = 4096
+CHUNK_VALUES = 1 << 21  # samples times runs in one chunk of the drive arrays
 
 
 class ModelError(ValueError):
@@ -33,7 +34,7 @@ class Circuit:
     """Physical parameters of the loop at one corner and mode.
 
     The defaults are the ideal loop: nominal capacitors, no parasitics, infinite
-    gain and slew rate, instant settling, no offsets and no OTA noise.
+    gain, slew rate and swing, instant settling, no offsets and no OTA noise.
     """
 
     # capacitors of one side, F
@@ -62,6 +63,8 @@ class Circuit:
     ota2_thermal: float = 0.0
     ota1_flicker: float = 0.0  # V^2/Hz at 1 Hz, falling as 1/f, differential, input-referred
     ota2_flicker: float = 0.0
+    ota1_swing: float = math.inf  # V, peak differential output, where x1 (x2) clips
+    ota2_swing: float = math.inf
     phase: float = 90e-9  # s, settling time of both integrators in p2
 
     # integ1 charge transfer, from a block transient
@@ -84,13 +87,15 @@ class Circuit:
             if math.isnan(value):
                 raise ModelError(f"{field.name} is NaN")
 
-        unbounded = ("ota1_gain_db", "ota2_gain_db", "ota1_slew", "ota2_slew")
+        unbounded = ("ota1_gain_db", "ota2_gain_db", "ota1_slew", "ota2_slew", "ota1_swing",
+                     "ota2_swing")
         for field in fields(self):
             if field.name not in unbounded and math.isinf(getattr(self, field.name)):
                 raise ModelError(f"{field.name} must be finite")
 
         positive = ["cs1", "ci1", "cs2", "ci2", "ca2", "ota1_gain_db", "ota2_gain_db",
-                    "ota1_slew", "ota2_slew", "phase", "integ1_charge_gain", "vref", "clock"]
+                    "ota1_slew", "ota2_slew", "ota1_swing", "ota2_swing", "phase",
+                    "integ1_charge_gain", "vref", "clock"]
         not_negative = ["cp1", "cp2", "ota1_tau", "ota2_tau", "ota1_thermal", "ota2_thermal",
                         "ota1_flicker", "ota2_flicker", "comparator_hysteresis"]
         for name in positive:
@@ -127,17 +132,22 @@ def nominal_capacitors(circuit, draws=1):
     return {name: np.full((2, draws), float(getattr(circuit, name))) for name in UNITS}
 
 
-def draw_capacitors(circuit, draws, seed=SEED):
-    """Capacitors of both sides with every unit drawn on its own around its nominal value."""
+def draw_capacitors(circuit, draws, seed=SEED, sigma=UNIT_SIGMA):
+    """Capacitors of both sides with every unit drawn on its own around its nominal value.
+
+    sigma is the relative spread of one unit, the kit's by default.
+    """
     if draws < 1:
         raise ModelError(f"{draws} mismatch draws")
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise ModelError(f"unit sigma of {sigma!r}")
     rng = np.random.default_rng(seed)
     drawn = {}
     for name in UNITS:
         count = int(getattr(circuit, f"{name}_units"))
         unit = getattr(circuit, name) / count
         spread = rng.standard_normal((2, draws, count)).sum(axis=-1)
-        drawn[name] = unit * (count + UNIT_SIGMA * spread)
+        drawn[name] = unit * (count + sigma * spread)
     return drawn
 
 
@@ -222,11 +232,9 @@ def flicker(density, clock, samples, draws, rng):
     frequency = np.fft.rfftfreq(samples, 1 / clock)[1:]
     scale = np.zeros(frequency.size + 1)
     scale[1:] = np.sqrt(density / frequency * samples * clock / 4)
-    noise = np.empty((samples, draws))
-    for draw in range(draws):
-        spectrum = scale * (rng.standard_normal(scale.size) + 1j * rng.standard_normal(scale.size))
-        noise[:, draw] = np.fft.irfft(spectrum, samples)
-    return noise
+    real = rng.standard_normal((draws, scale.size))
+    imaginary = rng.standard_normal((draws, scale.size))
+    return np.fft.irfft(scale * (real + 1j * imaginary), samples, axis=-1).T
 
 
 # Settling
@@ -242,10 +250,53 @@ def settle(move, tau, slew, phase):
         return np.sign(move) * np.minimum(size, slew * phase)
     if math.isinf(slew):
         return move * -np.expm1(-phase / tau)
-    slewing = np.clip(size / slew - tau, 0, phase)
-    error = np.minimum(size, slew * tau) * np.exp((slewing - phase) / tau)
-    reached = np.where(slewing < phase, size - error, slew * phase)
-    return np.sign(move) * reached
+    linear = slew * tau
+    exponent = size / linear - (1 + phase / tau)
+    exponent = np.minimum(np.maximum(exponent, -phase / tau), 0.0)
+    reached = size - np.minimum(size, linear) * np.exp(exponent)
+    return np.copysign(np.minimum(reached, slew * phase), move)
+
+
+def _settler(tau, slew, phase, width):
+    """settle for the loop: moves x in place towards target, which it overwrites."""
+    if tau == 0 and math.isinf(slew):
+        return lambda x, target: np.copyto(x, target)
+
+    if math.isinf(slew):
+        reached = -math.expm1(-phase / tau)
+
+        def linear_step(x, target):
+            target -= x
+            target *= reached
+            x += target
+        return linear_step
+
+    most = slew * phase
+    if tau == 0:
+        def slew_step(x, target):
+            target -= x
+            np.clip(target, -most, most, out=target)
+            x += target
+        return slew_step
+
+    linear = slew * tau
+    size, exponent, part = (np.empty(width) for _ in range(3))
+
+    def step(x, target):
+        target -= x
+        np.abs(target, out=size)
+        np.divide(size, linear, out=exponent)
+        np.subtract(exponent, 1 + phase / tau, out=exponent)
+        np.maximum(exponent, -phase / tau, out=exponent)
+        np.minimum(exponent, 0.0, out=exponent)
+        np.exp(exponent, out=exponent)
+        np.minimum(size, linear, out=part)
+        np.multiply(exponent, part, out=exponent)
+        np.subtract(size, exponent, out=size)
+        np.minimum(size, most, out=size)
+        np.copysign(size, target, out=size)
+        x += size
+    return step
 
 
 # Loop
@@ -260,20 +311,31 @@ def _input(u):
     return u[:, None] if u.ndim == 1 else u.T
 
 
-def run(u, circuit=None, *, capacitors=None, noise=False, seed=SEED, x0=(0.0, 0.0), states=False):
+def run(u, circuit=None, *, capacitors=None, noise=False, seed=SEED, seeds=1, dither=0.0,
+        x0=(0.0, 0.0), states=False, clips=False):
     """Bitstreams of one or more circuits for the input u, in units of full scale.
 
-    u is one record that every circuit takes, or one record a row, a circuit each.
-    Returns an int8 array of +1 and -1, one row a circuit, and with states also
-    the integrator states x1 and x2 (in FS) at each decision. The circuits are
-    given by capacitors (see nominal_capacitors and draw_capacitors), nominal
-    ones by default, as many as u has rows. With noise, kT/C and OTA noise are
-    drawn from a generator seeded with seed, and the OTA noise is an estimate
-    from `.noise` (see sample_noise).
+    u is one record that every circuit takes, or one record a row, a circuit each. The
+    circuits are given by capacitors (see nominal_capacitors and draw_capacitors), nominal
+    ones by default, as many as u has rows. Every circuit runs seeds times, and the runs come
+    back one a row, circuit by circuit with the seeds innermost.
+
+    With noise, kT/C and OTA noise are drawn from a generator seeded with seed, one draw a
+    seed that every circuit takes, so that the circuits differ only by themselves. The OTA
+    noise is an estimate from `.noise` (see sample_noise). dither adds white noise of that
+    rms (FS) at the input, drawn the same way, with or without noise.
+
+    Returns an int8 array of +1 and -1, one row a run. With states the integrator states x1
+    and x2 (in FS) at each decision follow, and with clips the number of clocks of each run at
+    which x1 or x2 was held at its OTA's swing.
     """
     circuit = Circuit() if circuit is None else circuit
     if not isinstance(circuit, Circuit):
         raise ModelError(f"{type(circuit).__name__} is not a Circuit")
+    if isinstance(seeds, bool) or not isinstance(seeds, numbers.Integral) or seeds < 1:
+        raise ModelError(f"seeds = {seeds!r} is not a positive whole number")
+    if not (isinstance(dither, numbers.Real) and math.isfinite(dither) and dither >= 0):
+        raise ModelError(f"dither = {dither!r} is not a finite rms")
     u = _input(u)
     samples, records = u.shape
     if capacitors is None:
@@ -282,71 +344,106 @@ def run(u, circuit=None, *, capacitors=None, noise=False, seed=SEED, x0=(0.0, 0.
     draws = coefficients.a1.size
     if records not in (1, draws):
         raise ModelError(f"{records} input records for {draws} circuits")
+    width = draws * seeds
     vref = circuit.vref
 
-    leak1, a1 = coefficients.leak1, coefficients.a1
-    leak2, c1, a2 = coefficients.leak2, coefficients.c1, coefficients.a2
+    # one value a run, from one a circuit
+    leak1, a1, leak2, c1, a2 = (np.repeat(value, seeds) for value in (
+        coefficients.leak1, coefficients.a1, coefficients.leak2, coefficients.c1, coefficients.a2))
     charge_gain = circuit.integ1_charge_gain
     offset1 = circuit.integ1_offset / vref
     comparator_offset = circuit.comparator_offset / vref
     half_hysteresis = circuit.comparator_hysteresis / vref / 2
-    ota1 = (circuit.ota1_tau, circuit.ota1_slew / vref, circuit.phase)
-    ota2 = (circuit.ota2_tau, circuit.ota2_slew / vref, circuit.phase)
-    settled1 = circuit.ota1_tau == 0 and math.isinf(circuit.ota1_slew)
-    settled2 = circuit.ota2_tau == 0 and math.isinf(circuit.ota2_slew)
+    step1 = _settler(circuit.ota1_tau, circuit.ota1_slew / vref, circuit.phase, width)
+    step2 = _settler(circuit.ota2_tau, circuit.ota2_slew / vref, circuit.phase, width)
+    limit1 = circuit.ota1_swing / vref
+    limit2 = circuit.ota2_swing / vref
+    limited = math.isfinite(limit1) or math.isfinite(limit2)
 
-    # noise sources, each on its own stream
-    streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
+    # noise sources, each on its own stream, one column a seed
+    streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(5)]
     if noise:
         variance1, variance2 = sample_noise(circuit, capacitors)
-        sigma1 = np.sqrt(variance1) * np.ones(draws)
-        sigma2 = np.sqrt(variance2) * np.ones(draws)
+        sigma1 = (np.sqrt(variance1) * np.ones(draws))[:, None]
+        sigma2 = (np.sqrt(variance2) * np.ones(draws))[:, None]
     flicker1 = flicker2 = None
     if noise and circuit.ota1_flicker > 0:
-        flicker1 = flicker(circuit.ota1_flicker, circuit.clock, samples, draws, streams[2]) / vref
+        flicker1 = flicker(circuit.ota1_flicker, circuit.clock, samples, seeds, streams[2]) / vref
     if noise and circuit.ota2_flicker > 0:
-        scale = (c1 + a2) / vref
-        flicker2 = scale * flicker(circuit.ota2_flicker, circuit.clock, samples, draws, streams[3])
+        scale2 = ((coefficients.c1 + coefficients.a2) / vref)[:, None]
+        flicker2 = flicker(circuit.ota2_flicker, circuit.clock, samples, seeds, streams[3])
 
-    x1 = np.full(draws, float(x0[0]))
-    x2 = np.full(draws, float(x0[1]))
-    v = np.zeros(draws)
-    bits = np.empty((samples, draws), dtype=np.int8)
+    x1 = np.full(width, float(x0[0]))
+    x2 = np.full(width, float(x0[1]))
+    v = np.zeros(width)
+    target1, target2, scratch = (np.empty(width) for _ in range(3))
+    bits = np.empty((samples, width), dtype=np.int8)
     if states:
-        x1_record = np.empty((samples, draws))
-        x2_record = np.empty((samples, draws))
+        x1_record = np.empty((samples, width))
+        x2_record = np.empty((samples, width))
+    if clips:
+        clipped = np.zeros(width, dtype=np.int64)
+        held, held2 = np.empty(width, dtype=bool), np.empty(width, dtype=bool)
 
-    for start in range(0, samples, CHUNK):
-        stop = min(start + CHUNK, samples)
-        drive1 = np.broadcast_to(charge_gain * u[start:stop] + offset1,
-                                 (stop - start, draws)).copy()
-        drive2 = np.zeros((stop - start, draws))
+    chunk = max(1, min(CHUNK, CHUNK_VALUES // width))
+    for start in range(0, samples, chunk):
+        stop = min(start + chunk, samples)
+        rows = stop - start
+        drive1 = np.empty((rows, draws, seeds))
+        drive1[...] = (charge_gain * u[start:stop] + offset1)[:, :, None]
         if noise:
-            drive1 += sigma1 * streams[0].standard_normal((stop - start, draws))
-            drive2 += sigma2 * streams[1].standard_normal((stop - start, draws))
+            drive1 += sigma1 * streams[0].standard_normal((rows, 1, seeds))
+            drive2 = sigma2 * streams[1].standard_normal((rows, 1, seeds))
             if flicker1 is not None:
-                drive1 += flicker1[start:stop]
+                drive1 += flicker1[start:stop, None, :]
             if flicker2 is not None:
-                drive2 += flicker2[start:stop]
+                drive2 += scale2 * flicker2[start:stop, None, :]
+            drive2 = drive2.reshape(rows, width)
+        if dither:
+            drive1 += dither * streams[4].standard_normal((rows, 1, seeds))
+        drive1 = drive1.reshape(rows, width)
 
         for n in range(start, stop):
             if states:
                 x1_record[n], x2_record[n] = x1, x2
 
             # comparator, latched at p1 rise
-            threshold = comparator_offset - half_hysteresis * v
+            threshold = comparator_offset
+            if half_hysteresis:
+                threshold = comparator_offset - half_hysteresis * v
             v = np.where(x2 >= threshold, 1.0, -1.0)
             bits[n] = v
 
-            # both integrators in p2
-            target1 = leak1 * x1 + a1 * (drive1[n - start] - v)
-            target2 = leak2 * x2 + c1 * x1 - a2 * v + drive2[n - start]
-            x1 = target1 if settled1 else x1 + settle(target1 - x1, *ota1)
-            x2 = target2 if settled2 else x2 + settle(target2 - x2, *ota2)
+            # both integrators in p2, each from the states before
+            np.subtract(drive1[n - start], v, out=target1)
+            target1 *= a1
+            np.multiply(leak1, x1, out=scratch)
+            target1 += scratch
+            np.multiply(leak2, x2, out=target2)
+            np.multiply(c1, x1, out=scratch)
+            target2 += scratch
+            np.multiply(a2, v, out=scratch)
+            target2 -= scratch
+            if noise:
+                target2 += drive2[n - start]
+            step1(x1, target1)
+            step2(x2, target2)
 
+            if limited:
+                if clips:
+                    np.greater(np.abs(x1, out=scratch), limit1, out=held)
+                    np.greater(np.abs(x2, out=scratch), limit2, out=held2)
+                    held |= held2
+                    clipped += held
+                np.clip(x1, -limit1, limit1, out=x1)
+                np.clip(x2, -limit2, limit2, out=x2)
+
+    result = [bits.T]
     if states:
-        return bits.T, x1_record.T, x2_record.T
-    return bits.T
+        result += [x1_record.T, x2_record.T]
+    if clips:
+        result.append(clipped)
+    return result[0] if len(result) == 1 else tuple(result)
 
 
 def simulate(u, x0=(0.0, 0.0), *, circuit=None, noise=False, seed=SEED):
@@ -359,8 +456,11 @@ def simulate(u, x0=(0.0, 0.0), *, circuit=None, noise=False, seed=SEED):
     return run(u, circuit, noise=noise, seed=seed, x0=x0)[0]
 
 
-def simulate_mismatch(u, circuit=None, *, draws=200, seed=SEED, noise=False):
-    """Bitstreams of draws circuits with every unit capacitor drawn, one row a circuit."""
+def simulate_mismatch(u, circuit=None, *, draws=200, seed=SEED, noise=False, seeds=1):
+    """Bitstreams of draws circuits with every unit capacitor drawn, one row a circuit and seed.
+
+    With noise every circuit takes the same noise draws (see run).
+    """
     circuit = Circuit() if circuit is None else circuit
     capacitors = draw_capacitors(circuit, draws, seed)
-    return run(u, circuit, capacitors=capacitors, noise=noise, seed=seed)
+    return run(u, circuit, capacitors=capacitors, noise=noise, seed=seed, seeds=seeds)
