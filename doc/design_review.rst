@@ -199,22 +199,30 @@ covering test belongs to a later part of the work say so, and the missing part s
      - medium
      - Later part (a modulator run a third cheaper, and the model's figures with their spread): SNDR from the
        mean in-band noise over 32 seeds or more, with its standard error.
-     - Not covered yet; pending as ``review_U3``.
+     - The model bench prints each SNDR as the mean over 64 seeds with its standard error (``*_se_db``), and
+       the quantization term as the mean of 64 dithered noiseless runs. ``tests/test_model.py``: two disjoint
+       seed sets agree within 0.2 dB, and the ideal loop with a known white noise matches S / (Q + N / OSR)
+       within 0.2 dB.
    * - U4
      - ``mc_sndr_db`` measures the noise and trajectory scatter rather than the capacitor mismatch.
      - medium
      - Later part: each mismatch draw's SNDR averaged over seeds.
-     - Not covered yet; pending as ``review_U4``.
+     - Each of the 200 draws averages 16 shared seeds. ``tests/test_model.py``: the mismatch-only spread of
+       the seed-averaged SNDR is under 0.3 dB at the kit's sigma and above it at 30 times the sigma.
    * - U5
      - ``model_gap_pct`` is a magnitude at ±0.5 FS only, so offset and gain error cannot be told apart.
      - medium
      - Later part: the signed gap printed, and the datasheet splits the two inputs into offset and gain.
-     - Not covered yet; pending as ``review_U5``.
+     - The modulator bench prints ``model_gap_signed_pct``, and ``doc/characteristics.py`` splits the two
+       inputs into an offset and a gain part (``tests/test_characteristics.py``); the README gives the signed
+       figures of the sixteen runs.
    * - U6
      - The model has no state limits, so the level plot shows points that the circuit cannot follow.
      - low
      - Later part: x1 and x2 clipped at the OTAs' measured output swing, and clipped points marked.
-     - Not covered yet; pending as ``review_U6``.
+     - The model clips x1 and x2 at twice the smallest cascode margin of the OTA gain runs at the corner, and
+       the level plot marks the clipped points. ``tests/test_model.py``: with a swing set, no state exceeds
+       it.
    * - U7
      - The offset deck changed its DAC decision 5 ns after the clock edge, inside p2 at ss_hot.
      - medium

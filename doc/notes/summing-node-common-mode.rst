@@ -140,11 +140,56 @@ With the summing switch halved and its dummy in place, the dummy moved OTA2's p1
 8 fC still reaches OTA2's summing node at the end of p2 from somewhere other than that switch; OTA2's PMOS input
 pair (50 um by 1 um a side, about 170 fF of Cgs against Ci2's 610 fF) is the next thing to read.
 
+Attempt 5, the dummies' clock edges
+-----------------------------------
+
+A probe copy of integ2 with a 0 V source in each branch of the summing node (the p2 switch, Ci2, the reset
+switch, OTA2's gate) took the charge that each branch moves from 1 ns before the end of p2 to 1 ns before the
+end of p1 (same deck and conditions, both sides summed):
+
+=================================================================  ========  ========  ========  =========
+Copy                                                               switch    Ci2       dummy     OTA2 gate
+=================================================================  ========  ========  ========  =========
+as built (``tgate``)                                               +15.2     -14.6               -0.4
+attempt 4 (1.5 um NMOS switch, 0.75 um dummy clocked by p2b)       +17.2     -8.1      -8.5      -0.5
+=================================================================  ========  ========  ========  =========
+
+(fC leaving the node into the branch.) So the switch is the path after all, and the dummy gives back only
+half of what the switch takes. The reason is the clock edge: in today's ``clkgen`` p2b rises one inverter
+before p2 falls, so the dummy forms its channel while the switch still conducts, and the switch refills the
+node from Cs2's plate; only the part after the switch opens is left. The same holds for the ``tgate``'s PMOS.
+
+The copies below clock the dummies from the delayed complements instead (p2db on the summing node, p1db on the
+shared plate of Cs2 and Ca2), which rise only after the switch is open; integ1 keeps attempt 4's dummies on
+p1b and p2b, and both integrators keep attempt 1's CMFB:
+
+=================================================================  ==============  ==============
+Copy (integ2's dummies)                                            OTA1            OTA2
+=================================================================  ==============  ==============
+0.75 um on the summing node (p2db), none on the plate              (integ1 of      -15.6 / -9.3
+                                                                   attempt 3)
+0.75 um on the summing node (p2db), 0.75 um on the plate (p1db)    see note 1      -6.5 / -0.3
+0.75 um (p2db), 1 um on the plate (p1db)                           +1.2 / -2.8     +3.9 / +9.5
+1.25 um (p2db), 0.5 um on the plate (p1db)                         +1.2 / -2.8     +2.3 / +3.4
+0.75 um (p2db), 0.45 um on the plate (p1db)                        +1.2 / -2.8     -2.9 / +2.8
+=================================================================  ==============  ==============
+
+Note 1: with integ1's dummies also on p1db and p2db, OTA1 went to +27.9 / +17.0 mV, and its output common
+mode at the end of p1 rose from +0.8 to +11.3 mV, so integ1 is as sensitive to the dummies' edges as integ2.
+
+The last two copies bring all four figures within 5 mV of VCMI at tt, the first copies to do so. OTA2's
+level follows the plate dummy by about 12 mV a micrometre at both phase ends and the summing-node dummy moves
+its end of p1 more than its end of p2, so the two sizes place the two levels. These are still scratch copies
+at one corner, with the clock generator as built, whose p1b and p2b lead p1 and p2 by an inverter: the leaner
+``clkgen`` with matched phase pairs moves those edges, and integ1's dummies on p1b and p2b with them, so the
+sizes have to be set again on the final clock generator, then taken into ``cmfb``, ``integ1``, ``integ2`` and
+``layout/integ1.tcl`` and judged by the modulator bench at every corner.
+
 Where the row stands
 --------------------
 
-After four recorded attempts the row ``ref_settle`` is still missed: the reference nodes settle within about
-3 us, but the best copy (attempt 4) leaves OTA2's summing common mode 14.5 mV off VCMI at the end of p1, and the
-modulator bench prints the whole record. The row stays in ``signoff/pending``. The next step that these runs
-point at is OTA2's side: what its CMFB and its input pair put on the floating summing node at the end of p2,
-read device by device in a probe of OTA2's currents across that edge.
+After five recorded attempts the row ``ref_settle`` is still missed in the product: the reference nodes settle
+within about 3 us, and the modulator bench prints the whole record. Attempt 5 found the cause of OTA2's error
+(the dummies' clock edges) and, in scratch copies at tt, brought both summing common modes within 5 mV at both
+phase ends. Its sizes depend on the clock generator's edges, so they are set once the leaner ``clkgen`` is in
+place. The row stays in ``signoff/pending`` until then.
