@@ -1,5 +1,5 @@
 clkgen phases at both clock rates
-xdut clk v p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
+xdut clk v vb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 
@@ -13,6 +13,7 @@ rclk cs clk 50
 vvf vf 0 pulse(0 {vdd} {t0+15n} 1n 1n {tf-1n} {2*tf} 2)
 vvs vs vf pulse(0 {vdd} {t0+4*tf+15n} 1n 1n {ts-1n} {2*ts} 2)
 rv vs v 1k
+bvb vb 0 v=v(vdd)-v(v)
 
 * 16 switches and 0.25 pF of routing on every phase pair
 xl1 mid mid p1 p1b vdd 0 tgate m=16

@@ -1,6 +1,6 @@
 comparator decisions on +-1 mV through the real clock generator
 xdut inp inn p1 q qb vdd 0 comparator
-xclk clk q p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
+xclk clk q qb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
 vdd vdd 0 {vdd}
 
 * 5.12 MHz bench clock

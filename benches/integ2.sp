@@ -32,6 +32,7 @@ rclk cks clk 50
 * DAC decision alternates, changing in the middle of p1 as the comparator's does
 vv vs 0 pulse(0 {vdd} {tclock+tclk/4} 1n 1n {tclk-1n} {2*tclk})
 rv vs v 1k
+bvb vb 0 v=v(vdd)-v(v)
 
 * x1 about VDD/2, as OTA1's output would hold it, through 100 ohm; it follows the supply ramp
 vxp xps 0 pwl(0 0 1u {vdd/2 + dx/2})
@@ -42,7 +43,7 @@ rxbp xns xbp 100
 rxbn xps xbn 100
 
 xbias lp vref vdd 0 vbp1 vbp2 vbpc vbnc vbn vcmo vcmi rst rstb bias
-xclk clk v p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
+xclk clk v vb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd 0 clkgen
 xa xap xan x2ap x2an vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb rst rstb vbp2 vbpc vbnc vbn vdd 0 integ2
 xb xbp xbn x2bp x2bn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db

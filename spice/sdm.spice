@@ -1,7 +1,7 @@
 * Second-order single-bit modulator, CIFB, two rates
 .subckt sdm vinp vinn vref clk lp bs vdd vss
 xbias lp vref vdd vss vbp1 vbp2 vbpc vbnc vbn vcmo vcmi rst rstb bias
-xclk clk bs p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd vss clkgen
+xclk clk bs bsb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb vdd vss clkgen
 
 xint1 vinp vinn x1p x1n vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb rst rstb vbp1 vbpc vbnc vbn vdd vss integ1
