@@ -32,6 +32,10 @@ xw10 dpb 0 cparasitic C=300f
 xw11 dn 0 cparasitic C=300f
 xw12 dnb 0 cparasitic C=300f
 
+* DAC gate logic in the clock generator, on both outputs
+cgq q 0 60f
+cgqb qb 0 60f
+
 * same operating-point hint as the clkgen bench
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1d)=0 v(p1db)={vdd} v(p2)={vdd} v(p2b)=0 v(p2d)={vdd} v(p2db)=0
 
@@ -43,10 +47,11 @@ let half = v(vdd)[0]/2
 let t = time
 let n = length(t)
 
-* p1 rises, the last q or qb crossing after each, and q held at the next rise
+* p1 rises, the last q or qb crossing after each, and q and qb held at the next rise
 let rises = vector(3)
 let settled = vector(3)*0
 let held = vector(3)
+let heldb = vector(3)
 let found = 0
 let i = 1
 while i lt n
@@ -54,6 +59,7 @@ while i lt n
   if p1[i-1] lt half and p1[i] ge half and found lt 3
     if found gt 0
       let held[found-1] = q[i]
+      let heldb[found-1] = qb[i]
     end
     let rises[found] = t[i-1] + step*(half - p1[i-1])/(p1[i] - p1[i-1])
     let found = found + 1
@@ -70,6 +76,7 @@ while i lt n
   let i = i + 1
 end
 let held[2] = q[n-1]
+let heldb[2] = qb[n-1]
 
 * the first decision only sets the latch, since q starts unknown
 let first = (settled[1] - rises[1])*1e9
@@ -82,11 +89,13 @@ let kick = abs(inp - inn - sp + sn)
 let kickback_mv = vecmax(kick)*1e3
 print decision_ns kickback_mv
 
-if found eq 3 and first gt 0 and second gt 0 and held[0] lt half and held[1] gt half and held[2] lt half
+let q_right = held[0] lt half and held[1] gt half and held[2] lt half
+let qb_right = heldb[0] gt half and heldb[1] lt half and heldb[2] gt half
+if found eq 3 and first gt 0 and second gt 0 and q_right and qb_right
   let q_ok = 1
   print q_ok
 else
-  echo "comparator: wrong or missing decision, q held at $&held"
+  echo "comparator: wrong or missing decision, q held at $&held, qb at $&heldb"
 end
 .endc
 .end

@@ -65,123 +65,85 @@ C {lab_pin.sym} 860 330 0 1 {name=l34 lab=latn}
 C {lab_pin.sym} 820 300 0 0 {name=l35 lab=clk}
 C {lab_pin.sym} 860 300 0 1 {name=l36 lab=vdd}
 T {reset} 800 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=Mrst3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=Mispp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 270 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1280 330 0 1 {name=l38 lab=dinp}
-C {lab_pin.sym} 1240 300 0 0 {name=l39 lab=clk}
+C {lab_pin.sym} 1280 330 0 1 {name=l38 lab=latpb}
+C {lab_pin.sym} 1240 300 0 0 {name=l39 lab=latp}
 C {lab_pin.sym} 1280 300 0 1 {name=l40 lab=vdd}
-T {reset} 1220 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 300 0 0 {name=Mrst4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 270 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1700 330 0 1 {name=l42 lab=dinn}
-C {lab_pin.sym} 1660 300 0 0 {name=l43 lab=clk}
-C {lab_pin.sym} 1700 300 0 1 {name=l44 lab=vdd}
-T {reset} 1640 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=Mispp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same load on latp whatever is stored} 1220 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=Mispn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 270 0 1 {name=l41 lab=latpb}
+C {lab_pin.sym} 1700 330 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1660 300 0 0 {name=l43 lab=latp}
+C {lab_pin.sym} 1700 300 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=Misnp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 2120 330 0 1 {name=l46 lab=latpb}
-C {lab_pin.sym} 2080 300 0 0 {name=l47 lab=latp}
+C {lab_pin.sym} 2120 330 0 1 {name=l46 lab=latnb}
+C {lab_pin.sym} 2080 300 0 0 {name=l47 lab=latn}
 C {lab_pin.sym} 2120 300 0 1 {name=l48 lab=vdd}
-T {equal loads on the latch} 2060 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Mispn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l49 lab=latpb}
+T {same as Mispp} 2060 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Misnn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l49 lab=latnb}
 C {lab_pin.sym} 20 630 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l51 lab=latp}
+C {lab_pin.sym} -20 600 0 0 {name=l51 lab=latn}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=Misnp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 440 630 0 1 {name=l54 lab=latnb}
-C {lab_pin.sym} 400 600 0 0 {name=l55 lab=latn}
-C {lab_pin.sym} 440 600 0 1 {name=l56 lab=vdd}
-T {equal loads on the latch} 380 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=Misnn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 1 {name=l57 lab=latnb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=Mset l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 570 0 1 {name=l53 lab=srqb}
+C {lab_pin.sym} 440 630 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 400 600 0 0 {name=l55 lab=latpb}
+C {lab_pin.sym} 440 600 0 1 {name=l56 lab=vss}
+T {twice the keeper, wins at sf} 380 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=Mreset l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 570 0 1 {name=l57 lab=srq}
 C {lab_pin.sym} 860 630 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 820 600 0 0 {name=l59 lab=latn}
+C {lab_pin.sym} 820 600 0 0 {name=l59 lab=latnb}
 C {lab_pin.sym} 860 600 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 600 0 0 {name=Mspp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same as Mset} 800 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 600 0 0 {name=Mkeepp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1280 630 0 1 {name=l62 lab=setb}
-C {lab_pin.sym} 1240 600 0 0 {name=l63 lab=latpb}
+C {lab_pin.sym} 1280 630 0 1 {name=l62 lab=srq}
+C {lab_pin.sym} 1240 600 0 0 {name=l63 lab=srqb}
 C {lab_pin.sym} 1280 600 0 1 {name=l64 lab=vdd}
-T {minimum} 1220 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=Mspn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 1 {name=l65 lab=setb}
+T {keeper} 1220 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=Mkeepn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 1 {name=l65 lab=srq}
 C {lab_pin.sym} 1700 630 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1660 600 0 0 {name=l67 lab=latpb}
+C {lab_pin.sym} 1660 600 0 0 {name=l67 lab=srqb}
 C {lab_pin.sym} 1700 600 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=Msnp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {minimum} 1640 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=Mkeepbp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 2120 630 0 1 {name=l70 lab=resetb}
-C {lab_pin.sym} 2080 600 0 0 {name=l71 lab=latnb}
+C {lab_pin.sym} 2120 630 0 1 {name=l70 lab=srqb}
+C {lab_pin.sym} 2080 600 0 0 {name=l71 lab=srq}
 C {lab_pin.sym} 2120 600 0 1 {name=l72 lab=vdd}
-T {minimum} 2060 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=Msnn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l73 lab=resetb}
+T {keeper} 2060 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=Mkeepbn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l73 lab=srqb}
 C {lab_pin.sym} 20 930 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} -20 900 0 0 {name=l75 lab=latnb}
+C {lab_pin.sym} -20 900 0 0 {name=l75 lab=srq}
 C {lab_pin.sym} 20 900 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 900 0 0 {name=Msrppa l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {minimum} -40 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 900 0 0 {name=Mqp l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 870 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 440 930 0 1 {name=l78 lab=srq}
-C {lab_pin.sym} 400 900 0 0 {name=l79 lab=setb}
+C {lab_pin.sym} 440 930 0 1 {name=l78 lab=q}
+C {lab_pin.sym} 400 900 0 0 {name=l79 lab=srqb}
 C {lab_pin.sym} 440 900 0 1 {name=l80 lab=vdd}
-T {minimum, holds the result} 380 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 900 0 0 {name=Msrppb l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 870 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 860 930 0 1 {name=l82 lab=srq}
+T {drives 110 fF in about 0.5 ns} 380 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 900 0 0 {name=Mqn l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 870 0 1 {name=l81 lab=q}
+C {lab_pin.sym} 860 930 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 820 900 0 0 {name=l83 lab=srqb}
-C {lab_pin.sym} 860 900 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 900 0 0 {name=Msrpna l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 870 0 1 {name=l85 lab=srq}
-C {lab_pin.sym} 1280 930 0 1 {name=l86 lab=srq_x}
-C {lab_pin.sym} 1240 900 0 0 {name=l87 lab=setb}
-C {lab_pin.sym} 1280 900 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 900 0 0 {name=Msrpnb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 870 0 1 {name=l89 lab=srq_x}
+C {lab_pin.sym} 860 900 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 900 0 0 {name=Mqbp l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 870 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1280 930 0 1 {name=l86 lab=qb}
+C {lab_pin.sym} 1240 900 0 0 {name=l87 lab=srq}
+C {lab_pin.sym} 1280 900 0 1 {name=l88 lab=vdd}
+T {same load as q} 1220 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 900 0 0 {name=Mqbn l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 1 {name=l89 lab=qb}
 C {lab_pin.sym} 1700 930 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 1660 900 0 0 {name=l91 lab=srqb}
+C {lab_pin.sym} 1660 900 0 0 {name=l91 lab=srq}
 C {lab_pin.sym} 1700 900 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 900 0 0 {name=Msrnpa l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 2120 930 0 1 {name=l94 lab=srqb}
-C {lab_pin.sym} 2080 900 0 0 {name=l95 lab=resetb}
-C {lab_pin.sym} 2120 900 0 1 {name=l96 lab=vdd}
-T {minimum} 2060 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Msrnpb l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 1230 0 1 {name=l98 lab=srqb}
-C {lab_pin.sym} -20 1200 0 0 {name=l99 lab=srq}
-C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=Msrnna l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1170 0 1 {name=l101 lab=srqb}
-C {lab_pin.sym} 440 1230 0 1 {name=l102 lab=srqb_x}
-C {lab_pin.sym} 400 1200 0 0 {name=l103 lab=resetb}
-C {lab_pin.sym} 440 1200 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=Msrnnb l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1170 0 1 {name=l105 lab=srqb_x}
-C {lab_pin.sym} 860 1230 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=l107 lab=srq}
-C {lab_pin.sym} 860 1200 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1200 0 0 {name=Mqp l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1170 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1280 1230 0 1 {name=l110 lab=q}
-C {lab_pin.sym} 1240 1200 0 0 {name=l111 lab=srqb}
-C {lab_pin.sym} 1280 1200 0 1 {name=l112 lab=vdd}
-T {drives 50 fF in about 1 ns} 1220 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=Mqn l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l113 lab=q}
-C {lab_pin.sym} 1700 1230 0 1 {name=l114 lab=vss}
-C {lab_pin.sym} 1660 1200 0 0 {name=l115 lab=srqb}
-C {lab_pin.sym} 1700 1200 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=Mqbp l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 2120 1230 0 1 {name=l118 lab=qb}
-C {lab_pin.sym} 2080 1200 0 0 {name=l119 lab=srq}
-C {lab_pin.sym} 2120 1200 0 1 {name=l120 lab=vdd}
-T {same load as q} 2060 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=Mqbn l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l121 lab=qb}
-C {lab_pin.sym} 20 1530 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} -20 1500 0 0 {name=l123 lab=srq}
-C {lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
+T {dinp and dinn have no reset of their own. They precharge through Mlatp and Mlatn,} -40 1050 0 0 0.2 0.2 {}
+T {which leaves a little positive hysteresis (0.3 mV at most) and less kickback.} -40 1075 0 0 0.2 0.2 {}
