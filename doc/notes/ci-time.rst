@@ -166,3 +166,43 @@ The clean-clone CI of commit c3b5f32, which carries this change, took 3298 s (55
 1.73 ms of CPU a Newton iteration in its modulator runs). Its faults of ``signoff/sdadc.toml`` took 393 s, from
 48.5 to 55 minutes, against 1284 s in the CI of bee085f; the modulator runs still set most of the time (5.6 to
 39.5 minutes), and the stages are tabled in the README's section "Benchmark".
+
+A leaner clock generator and comparator
+---------------------------------------
+
+Three quarters of a run's time steps fell within 15 ns of the clock edges, where some 25 transitions followed
+one another. The clock generator now makes each phase pair from matched paths with one delay stage, and takes
+the DAC gates from the comparator's q and qb (78 transistors down to 50, six switching instants an edge). The
+comparator drops two inverters and two reset devices (31 down to 23). The notes "A leaner clock generator" and
+"Leaner comparator" give their sizes and block figures.
+
+Both decks ran side by side on this machine on 2026-12-23 (02:45 to 03:05 UTC), the committed deck
+of 5e15e15 in a worktree of its own and commit c9028f1, each with `signoff sim signoff/sdadc.toml modulator
+--corner tt --at dcin=0.5 -j 2`:
+
+=========================  =============  =============  =============  =============
+Figure                     5e15e15, fast  c9028f1, fast  5e15e15, lp    c9028f1, lp
+=========================  =============  =============  =============  =============
+Transistors                317            281            317            281
+Accepted steps a cycle     372            248            379            251
+Newton iterations a cycle  1869           1166           1875           1211
+Device evaluations a cycle 592,000        328,000        594,000        340,000
+ms an iteration            2.03           2.01           2.06           2.07
+CPU of the ngspice runs    1099 s         677 s          1119 s         725 s
+Halts, all recovered       0              5              0              11
+=========================  =============  =============  =============  =============
+
+Device evaluations a cycle fall to 0.55 and 0.57 of the committed deck's, inside the two thirds asked and
+close to half. The CPU time falls less, to 0.62 and 0.65, because the new circuit halts on a time step too
+small at tt where the old one did not: 14 of the 16 halts name the bias core's gate node ``ngate``, as at
+ff_cold before (note "Fast-mode stop at ff_cold"), and each is cleared from the state saved up to eight cycles
+earlier. Power at tt fell from 1.390 to 1.341 mW in fast mode and from 0.417 to 0.405 mW in low-power mode.
+
+The numerical settings were left as they were. Of them, only the switch of tolerance at 3 us weighs anything:
+9,175 of the 107,784 accepted points of a fast-mode run at tt fall before it, 4,000 of them between 2 and 3 us,
+so moving the switch to the reset's release would save about 2% of a run, against the 16-run comparison at all
+four corners that a numerical change needs. A saved state now comes one cycle after the switch, so a halt soon
+after it no longer repeats the run from the start. A reltol set by ``option`` reaches a saved state only after
+the run has resumed with it: a scratch ring-oscillator run reloaded from a state saved straight after the
+``option`` went on at the old reltol. The integ1 step deck of the model quits on a halt instead of running the
+whole transient again.

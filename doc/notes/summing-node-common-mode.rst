@@ -185,6 +185,21 @@ at one corner, with the clock generator as built, whose p1b and p2b lead p1 and 
 sizes have to be set again on the final clock generator, then taken into ``cmfb``, ``integ1``, ``integ2`` and
 ``layout/integ1.tcl`` and judged by the modulator bench at every corner.
 
+The last two copies were run again with the leaner clock generator and comparator of commit c9028f1 (same
+deck, nominal tt), whose p1b and p2b now switch with p1 and p2:
+
+=================================================================  ==============  ==============
+Copy (integ2's dummies)                                            OTA1            OTA2
+=================================================================  ==============  ==============
+1.25 um (p2db), 0.5 um on the plate (p1db)                         +27.4 / +15.0   +9.3 / +2.4
+0.75 um (p2db), 0.45 um on the plate (p1db)                        +27.4 / +15.0   +4.1 / +1.8
+=================================================================  ==============  ==============
+
+OTA2 stays within 5 mV with the second copy. OTA1 and integ1's output common mode (+9.1 mV at the end of p1,
+-5.6 mV at the end of p2) now read as they did with integ1's dummies on the delayed complements: with matched
+edges the dummies on p1b and p2b, and CMFB1's dummy on p2b, give back their whole charge and overshoot. Their
+sizes are the next to set, smaller than half the switch.
+
 Where the row stands
 --------------------
 

@@ -154,17 +154,22 @@ ss_cold, ss_hot and ff_cold. The picture is made by `make layout-png` from the b
 ![integ1 layout](doc/integ1_layout.png)
 
 The crossings beyond the signed corners (slow and cold at high supply, fast and hot at low supply, and passives
-against transistors) are tabled in `doc/crossings.rst`. Every row was met there.
+against transistors) are tabled in `doc/crossings.rst`. Every row was met there. That table was made before the clock generator and
+the comparator were made leaner, and `make crossings` has not been run on them yet.
 
-The block benches that no locked row uses ran by hand on commit ebc2a59 (`signoff sim signoff/sdadc.toml BENCH
---corner C`, the same runs as `make blocks`). Their cells have not changed since.
+The block benches that no locked row uses ran by hand (`signoff sim signoff/sdadc.toml BENCH --corner C`, the
+same runs as `make blocks`): `tgate` on commit ebc2a59, whose cell has not changed since, and `comparator` and
+`clkgen` on commit c9028f1, after both were made leaner (notes "A leaner clock generator" and "Leaner
+comparator").
 
 | Figure | Budget | tt | ss_cold | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|
 | Switch on-resistance, worst over 0 to 1.2 V and VCMO ± 0.9 V (`tgate`) | ≤ 2000 | 952 | 1289 | 1526 | 606 | Ohm |
-| Comparator decision for 1 mV (`comparator`) | ≤ 10 at ss_cold | 0.88 | 0.95 | 1.35 | 0.61 | ns |
-| Non-overlap gap, smallest (`clkgen`) | ≥ 2 at ff_cold | 3.56 | 3.42 | 5.37 | 2.40 | ns |
-| Non-overlap gap, largest (`clkgen`) | ≤ 8 at ss_cold | 3.59 | 3.42 | 5.40 | 2.43 | ns |
+| Comparator decision for 1 mV (`comparator`) | ≤ 10 at ss_cold | 0.78 | 0.87 | 1.24 | 0.55 | ns |
+| Comparator kickback at its inputs (`comparator`) | | 10.3 | 9.1 | 6.2 | 15.6 | mV |
+| Non-overlap gap, smallest (`clkgen`) | ≥ 2 at ff_cold | 3.65 | 3.90 | 5.87 | 2.25 | ns |
+| Non-overlap gap, largest (`clkgen`) | ≤ 8 at ss_cold | 3.81 | 4.05 | 6.08 | 2.36 | ns |
+| p1d after p1, smallest (`clkgen`) | | 0.87 | 1.00 | 1.32 | 0.61 | ns |
 
 ### The sinc3 decimator
 
