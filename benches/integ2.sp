@@ -50,7 +50,10 @@ xb xbp xbn x2bp x2bn vref vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb rst rstb vbp2 vbpc vbnc vbn vdd 0 integ2
 
 .save v(x2ap) v(x2an) v(x2bp) v(x2bn) v(p2) v(rst)
-.tran 0.5n {tstop} 0 {tclk/100} uic
+* With a 0.5 ns print step the run stopped on a time step too small at ff_cold in low-power mode,
+* 0.75 us after the clock started; a 0.1 ns one, which only sets ngspice's first steps after each
+* breakpoint, clears it and moves c1 at tt by 1e-5.
+.tran 0.1n {tstop} 0 {tclk/100} uic
 
 .control
 set wr_singlescale

@@ -206,3 +206,14 @@ after it no longer repeats the run from the start. A reltol set by ``option`` re
 the run has resumed with it: a scratch ring-oscillator run reloaded from a state saved straight after the
 ``option`` went on at the old reltol. The integ1 step deck of the model quits on a halt instead of running the
 whole transient again.
+
+The ``integ2`` deck at ff_cold in low-power mode
+------------------------------------------------
+
+The clean-clone CI of commit c9028f1 stopped the ``integ2`` deck at ff_cold in low-power mode on a time step too
+small at 1.753 us (node ``vref``), during the clocked power-up with the leaner clock generator, so the row
+``integ2_c1`` had no value there and the planted Cs2 fault could catch nothing. The deck copied from that run
+stopped at the same point when run again. A print step of 0.1 ns in place of 0.5 ns, which only sets the
+first steps that ngspice takes after each breakpoint, ran it through, as did halving the largest step;
+``signoff sim signoff/sdadc.toml integ2`` then gave c1 from 0.5066 to 0.5105 at the four corners in both modes,
+and 0.50932 at tt in low-power mode against 0.50931 before.
