@@ -145,7 +145,7 @@ them. The first valid word comes with the 512th rising edge of ``clk`` after ``r
 Electrical characteristics
 --------------------------
 
-Every figure comes from one run, CI c3b5f32: the CI job of commit c3b5f32 on a clean clone of the project here,
+Every figure comes from one run, CI 50832dc: the CI job of commit 50832dc on a clean clone of the project here,
 with an empty HOME, which ran ``signoff run`` on both configurations at all four corners. The table below is
 written by ``doc/characteristics.py`` from that run's ``spec/values.csv`` files and the model bench's output at each
 corner, and says so in its first line.
@@ -161,15 +161,19 @@ the worse of both modes.
 .. include:: characteristics.rst
 
 The bitstream mean is read from ``bs_core``, after the level shifter, at the decimator's capture edge, and weighted
-with a triangle over 256 cycles after 32 cycles of settling; its worst case over the four corners is at ss_cold
-(0.097% FS) and at tt it is 0.073% FS. The offset adds to it, so the worst untrimmed DC error at tt is 0.459% FS
-(CI c3b5f32). Every ``integ1`` figure is taken after the power-up reset's release, at the running operating point
+with a triangle over 256 cycles after 32 cycles of settling; its worst case over the four corners is at ff_cold
+(0.024% FS) and at tt it is 0.012% FS, one weighted bit. The offset adds to it, so the worst untrimmed DC error at
+tt is 0.333% FS (CI 50832dc). Every ``integ1`` figure is taken after the power-up reset's release, at the running operating point
 (below). The start-up figure is 0 because the bias core current is already within 5% of its forced-on value
 when vdd passes 90%. The model's bitstream mean, with its own block simulations at the same corner and mode and
-without noise, is within 0.037% FS of the transistors' in all sixteen runs.
+without noise, is within 0.024% FS of the transistors' in all sixteen runs. Split into the two inputs, the
+signed gaps give an offset part and a gain part of at most 0.012% FS each at tt and 0.024% FS over the corners
+(the table above).
 
 SNDR is read from a 65,536-point record with a Hann window, the tone's bins ±2 taken as signal and bins 0 to 2
-left out. The model includes kT/C noise, OTA thermal and flicker noise, finite gain, slewing and settling,
+left out. Each model SNDR is the signal over the mean in-band noise of 64 seeds, with its standard error (0.06 to
+0.09 dB in this run), and each of the 200 mismatch draws averages 16 seeds. The model includes kT/C noise, OTA
+thermal and flicker noise, finite gain, slewing and settling, the OTAs' output swing,
 comparator offset and hysteresis, and the charge-transfer gain and offset of integ1 from a block transient, with
 the capacitors read from the extracted netlist.
 
@@ -179,32 +183,33 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so no transistor run above
 carries noise. The noise in the model is an estimate: the OTAs' input-referred densities come from ``.noise`` at
 the corner, sampled over a bandwidth of 1/(4 tau) of the integrating phase, and kT/C from the extracted
-capacitors. A -3 dBFS tone is 0.2506 FS², so in fast mode at tt (CI c3b5f32) the noise terms of the table alone
+capacitors. A -3 dBFS tone is 0.2506 FS², so in fast mode at tt (CI 50832dc) the noise terms of the table alone
 would allow these SNRs:
 
 ==============================  ===============  ==========
 Term                            In band (FS²)    SNR alone
 ==============================  ===============  ==========
-Quantization, noiseless loop    8.36e-10         84.77 dB
+Quantization, noiseless loop    1.04e-09         83.81 dB
 kT/C of integ1                  1.42e-10         92.47 dB
-OTA1 thermal and flicker        2.12e-10         90.72 dB
-Sum                             1.19e-09         83.23 dB
+OTA1 thermal and flicker        2.12e-10         90.73 dB
+Sum                             1.40e-09         82.54 dB
 ==============================  ===============  ==========
 
-The whole model gives 82.47 dB at the same tone, 0.8 dB under the sum of the terms. The terms do not add
-exactly: each model SNDR is one noise draw, the quantization term comes from a run without noise, and the sum
-leaves out integ2's noise, finite gain, settling and the comparator, which the
-whole model carries. The OTA input pair's gamma, its ``.noise`` drain current against 4kT gm, reads 0.90 at tt
+The quantization term is the mean of 64 noiseless runs with a dither of 1e-6 FS rms, since single runs read
+6.5e-10 to 1.5e-9 FS². The whole model gives 82.72 dB at the same tone (standard error 0.09 dB), 0.18 dB above the
+sum of the terms. The terms come from separate runs, and the noise itself moves the loop's trajectories, so they
+need not add exactly. The OTA input pair's gamma, its ``.noise`` drain current against 4kT gm, reads 0.90 at tt
 and 0.88 to 0.92 over the corners.
 
 SNDR near 0.32 of the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 SNDR depends on the tone frequency. Near 0.32 of the band the third harmonic of the tone lands near the top of
-the band, and at -3 dBFS in fast mode the SNDR dips to 79.02 dB at bin 83 and 79.54 dB at bin 85, against
-82.47 dB at bin 37 (tt, model, CI c3b5f32). The lowest over the corners is 78.30 dB at bin 85 at ff_cold, 0.3 dB
-above the 78 dB that the specification holds at bin 37; in CI bee085f it was 77.59 dB at bin 83 at ss_cold, so
-these figures move by a dB from one noise draw to another. The ideal loop, with no noise and no circuit error (``pydsm``'s ``simulateDSM`` on
+the band, and at -3 dBFS in fast mode the SNDR dips to 78.65 dB at bin 83 and 78.79 dB at bin 85, against
+82.72 dB at bin 37 (tt, model, means of 64 seeds with standard errors of 0.07 dB, CI 50832dc). The lowest over the
+corners is 78.53 dB at bin 83 at ss_hot, 0.5 dB above the 78 dB that the specification holds at bin 37. Before the
+figures became means over seeds they moved by a dB from one noise draw to another (77.59 dB at bin 83 at ss_cold in
+CI bee085f). The ideal loop, with no noise and no circuit error (``pydsm``'s ``simulateDSM`` on
 the same coefficients, which the model equals bit for bit), gives about 78.2 dB at bin 83 and 79.9 dB at bin 85
 against 84.8 dB at bin 37; the unit test ``test_ideal_loop_dips_near_a_third_of_the_band`` holds the first two
 within 0.5 dB. The dip belongs to the single-bit second-order loop at this level, not to the circuit. The
@@ -237,7 +242,9 @@ VCMI, each read 1 ns before every clock edge. The project's row asks for 3 us or
 VCMO settle in about 3 us at tt, but once the loop runs the summing-node common modes sit off VCMI (a scratch
 run of the offset deck at tt without mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at
 the ends of p1 and p2), so the bench prints the whole record as a lower bound. The cause is charge that the phase edges put
-on the floating summing nodes, and four attempts to mend it have not brought OTA2's within 5 mV (note
+on the floating summing nodes. The fifth recorded attempt traced it to the summing switches and to dummies
+clocked before the switches open; in scratch copies its dummies brought both common modes within 5 mV at tt, and
+their sizes are still to be set on the leaner clock generator and taken into the cells and the layout (note
 "Summing-node common mode while running"). A common-mode error at the summing nodes is not a differential error
 by itself; it reaches the output only through mismatch, which the offset rows measure at the running operating
 point.
@@ -246,31 +253,32 @@ Plots
 -----
 
 The plots are generated files, drawn by ``doc/plots.py`` from the output folders of a run, and never from
-committed data. The ones below come from the sign-off folder of CI c3b5f32, with the command
+committed data. The ones below come from the sign-off folder of CI 50832dc, with the command
 ``make plots RUN=".../build/signoff/sdadc"`` (model bench and ``settle1`` at tt). The target takes ``CORNER`` (tt by
 default) and fails when an input is missing.
 
 .. image:: model_spectrum.png
 
-Output spectrum of the model at -3 dBFS, bin 37, in both modes (tt). The spectrum is scaled so that a sine reads
-its level in its peak bin. The Hann window spreads noise over 1.5 bins. Bins 0 and 1 hold the input offset that the
-model takes from the integ1 transient at tt (0.053 mV in fast mode, 0.029 mV in low-power mode), and SNDR leaves
+Output spectrum of the model at -3 dBFS, bin 37, in both modes (tt), from the first of the bench's 64 seeds. The
+spectrum is scaled so that a sine reads its level in its peak bin. The Hann window spreads noise over 1.5 bins. Bins 0 and 1 hold the input offset that the
+model takes from the integ1 transient at tt (6.3 uV in fast mode, 0.4 uV in low-power mode), and SNDR leaves
 out bins 0 to 2.
 
 .. image:: model_sndr_level.png
 
 SNDR against input level at bin 37 (tt), at nine levels from -80 to 0 dBFS, each a record of 65,536 samples with
-noise on. The -3 dBFS point is the bench's own SNDR run; the other eight levels run together in one call, one
-circuit a level, so each has its own noise draw from the same seed.
+noise on and 64 seeds a level, each point the signal over the mean in-band noise. The model clips x1 and x2 at
+the OTAs' swing, and the squares mark the levels where they were clipped (at -1 and 0 dBFS).
 
 .. image:: model_mismatch.png
 
 SNDR of the 200 capacitor-mismatch draws in both modes (tt). Every unit capacitor is drawn with the kit's matching
-of 1% um / sqrt(area) around the extracted ratios, and the legend gives the SNDR that 190 of the 200 reach.
+of 1% um / sqrt(area) around the extracted ratios, each draw's SNDR is the mean over 16 seeds, and the legend
+gives the SNDR that 190 of the 200 reach.
 
 .. image:: integ1_settling.png
 
 Settling of the extracted integ1 for the largest step (u = +FS against v = -1) in both modes at tt. The dotted
 lines are the settling limits and the dashed line is the 0.05% band. The step is the last p2 of the deck, four
-clocks or more after the power-up reset's release. CI c3b5f32 gave 42.14 ns in fast mode and 118.27 ns in
+clocks or more after the power-up reset's release. CI 50832dc gave 39.58 ns in fast mode and 116.80 ns in
 low-power mode at tt.

@@ -234,9 +234,13 @@ covering test belongs to a later part of the work say so, and the missing part s
      - CI time moved from 59 to 129 minutes for one commit with the machine's speed, against the 120-minute
        landing limit; a halt of the model's step run reruns the whole 20 us and throws it away.
      - high
-     - Later part: half the device evaluations a clock, a budget by stage, cheap halts. This part adds the Newton
-       iterations, their count a clock and the milliseconds of CPU an iteration to the modulator bench's log.
-     - The README's CI time with its ms a Newton iteration; the rest pending as ``review_U8``.
+     - A leaner clock generator (matched phase pairs, one delay stage, the DAC gates from the comparator's q and
+       qb) and comparator; the modulator bench prints its transistors and device evaluations a cycle beside its
+       Newton iterations and ms an iteration; a saved state one cycle after the switch of tolerance; the integ1
+       step deck quits on a halt.
+     - Side-by-side runs at tt (note "CI time"): device evaluations a cycle 0.55 and 0.57 of the committed
+       deck's. The README tables the CI's stages with its ms a Newton iteration. The numerical settings are
+       unchanged and the CI does not end SIGNOFF PASS yet, so the rest stays pending as ``review_U8``.
    * - U9
      - OTA gain is read only at the balanced point, and the model's leak uses that gain.
      - medium

@@ -217,3 +217,7 @@ stopped at the same point when run again. A print step of 0.1 ns in place of 0.5
 first steps that ngspice takes after each breakpoint, ran it through, as did halving the largest step;
 ``signoff sim signoff/sdadc.toml integ2`` then gave c1 from 0.5066 to 0.5105 at the four corners in both modes,
 and 0.50932 at tt in low-power mode against 0.50931 before.
+
+In the CI of commit 50832dc the modulator run at ff_cold in low-power mode stopped at the same point of its
+power-up (1.752 us), before any state is saved, and was repeated from the start at the next tolerance, which
+cleared it. The other fifteen runs halted 160 times once clocked, each cleared from a saved state.

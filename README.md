@@ -21,13 +21,14 @@ The DAC shares Cs1 with the input, so b1 and a1 match by construction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit c3b5f32 on a clean clone here on 2026-12-22, with an empty
+The figures below come from the `.ci/run` of commit 50832dc on a clean clone here on 2026-12-23, with an empty
 HOME and a copy of the shared documents beside it, which ran `signoff run` on both configurations and took
-3298 s (55 minutes). `signoff/integ1.toml` ended in SIGNOFF PASS. `signoff/sdadc.toml` ended in SIGNOFF OPEN,
+2643 s (44 minutes). `signoff/integ1.toml` ended in SIGNOFF PASS. `signoff/sdadc.toml` ended in SIGNOFF OPEN,
 not signed off: 26 of its 27 rows were met, every locked row among them, with its goal and its three planted
 faults caught, and the row of the project's own `ref_settle` was missed and stands in `signoff/pending` (below).
-All sixteen modulator runs completed; the four at ff_cold halted on a time step eight times in all and went on
-from a saved state. Each corner column is the worst value at that corner over both modes and, where they apply,
+All sixteen modulator runs completed; fifteen of them halted on a time step too small once clocked, 160 times in
+all, and went on from a saved state, and one stopped in its power-up and was repeated from the start (below,
+"Benchmark"). Each corner column is the worst value at that corner over both modes and, where they apply,
 both inputs, both supply ramps or the 16 mismatch samples. The netlist column says what was simulated.
 "Extracted" means the drawn `integ1` from its capacitance-only extraction, with every other block from its
 schematic. The OTA and CMFB rows come from the leaf schematics in the AC benches, whose OTA1 networks carry the
@@ -37,27 +38,27 @@ extraction (below). The rows marked "own" are the project's own, in `signoff/sda
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR at -3 dBFS, bin 37, fast (`sndr_fast`) | ≥ 78 | 82.47 | 83.67 | 82.88 | 84.35 | dB | model |
-| Peak SNDR at -3 dBFS, bin 37, low power (`sndr_lp`) | ≥ 78 | 83.90 | 83.22 | 81.92 | 83.38 | dB | model |
-| SNDR that 190 of 200 mismatch draws reach, worse mode (`sndr_mismatch`) | ≥ 75 | 81.87 | 82.11 | 81.63 | 82.14 | dB | model |
-| Stretch SNDR at tt, fast and low power (`sndr_fast_stretch`, `sndr_lp_stretch`, not gating) | ≥ 86 | 82.47, 83.90 | | | | dB | model |
-| Model against transistors, weighted bitstream mean (`model_agreement`) | ≤ 0.5 | 0.036 | 0.024 | 0.024 | 0.036 | % FS | model, extracted |
+| Peak SNDR at -3 dBFS, bin 37, fast (`sndr_fast`) | ≥ 78 | 82.72 | 83.11 | 82.38 | 83.01 | dB | model |
+| Peak SNDR at -3 dBFS, bin 37, low power (`sndr_lp`) | ≥ 78 | 82.74 | 82.96 | 82.41 | 83.03 | dB | model |
+| SNDR that 190 of 200 mismatch draws reach, worse mode (`sndr_mismatch`) | ≥ 75 | 82.44 | 82.77 | 82.16 | 82.75 | dB | model |
+| Stretch SNDR at tt, fast and low power (`sndr_fast_stretch`, `sndr_lp_stretch`, not gating) | ≥ 86 | 82.72, 82.74 | | | | dB | model |
+| Model against transistors, weighted bitstream mean (`model_agreement`) | ≤ 0.5 | 0.012 | 0.012 | 0.024 | 0.012 | % FS | model, extracted |
 | OTA1 DC gain (`ota1_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
 | OTA2 DC gain (`ota2_gain`) | ≥ 60 | 72.5 | 72.2 | 72.0 | 72.9 | dB | schematic |
 | OTA1 phase margin, lower of p1 and p2 (`ota1_pm`) | ≥ 60 | 82.8 | 83.4 | 84.4 | 80.9 | deg | schematic |
 | OTA2 phase margin, lower of p1 and p2 (`ota2_pm`) | ≥ 60 | 73.4 | 73.7 | 74.3 | 72.1 | deg | schematic |
 | CMFB1 phase margin in hold (`cmfb1_pm`) | ≥ 45 | 86.8 | 86.8 | 87.4 | 86.2 | deg | schematic |
 | CMFB2 phase margin in hold (`cmfb2_pm`) | ≥ 45 | 70.5 | 70.7 | 70.8 | 70.3 | deg | schematic |
-| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 42.1 | 51.1 | 52.9 | 33.7 | ns | extracted |
-| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 118 | 152 | 140 | 96.5 | ns | extracted |
-| Bitstream mean error at ±0.5 FS, read from `bs_core` (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.073 | 0.097 | 0.073 | 0.073 | % FS | extracted |
-| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.387 | | | | % FS | extracted |
-| Input offset, signed mean of the 16 samples (`offset_mean`, own) | -0.25 to 0.25 | +0.110 | | | | % FS | extracted |
-| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.459 | | | | % FS | extracted |
-| Power, fast (`power_fast`) | ≤ 2.4 | 1.390 | | | | mW | extracted |
-| Power, low power (`power_lp`) | ≤ 0.7 | 0.417 | | | | mW | extracted |
+| Settling to 0.05%, fast (`settle_fast`) | ≤ 85 | 39.6 | 49.2 | 49.5 | 31.9 | ns | extracted |
+| Settling to 0.05%, low power (`settle_lp`) | ≤ 340 | 117 | 151 | 137 | 95.1 | ns | extracted |
+| Bitstream mean error at ±0.5 FS, read from `bs_core` (`dc_mean_tt`, `dc_mean`) | ≤ 1 at tt, ≤ 2 | 0.012 | 0.012 | 0.012 | 0.024 | % FS | extracted |
+| Input offset, worst of 16 mismatch samples (`offset`) | ≤ 1 | 0.321 | | | | % FS | extracted |
+| Input offset, signed mean of the 16 samples (`offset_mean`, own) | -0.25 to 0.25 | +0.015 | | | | % FS | extracted |
+| Offset plus worst tt mean error (goal `dc_total_tt_pct`) | ≤ 1 | 0.333 | | | | % FS | extracted |
+| Power, fast (`power_fast`) | ≤ 2.4 | 1.341 | | | | mW | extracted |
+| Power, low power (`power_lp`) | ≤ 0.7 | 0.405 | | | | mW | extracted |
 | Start-up after vdd at 90%, 10 us and 1 ms ramps (`startup`) | ≤ 20 | 0 | 0 | 0 | 0 | us | schematic |
-| integ2 charge gain c1 (`integ2_c1`, own) | 0.475 to 0.525 | 0.513 | 0.508 | 0.509 | 0.515 | | schematic |
+| integ2 charge gain c1 (`integ2_c1`, own) | 0.475 to 0.525 | 0.509 | 0.507 | 0.507 | 0.510 | | schematic |
 | VCMI buffer phase margin (`vcmi_buffer_pm`, own) | ≥ 60 | 70.5 | 68.6 | 74.1 | 66.5 | deg | schematic |
 | VCMO buffer phase margin (`vcmo_buffer_pm`, own) | ≥ 60 | 69.9 | 69.8 | 73.2 | 66.5 | deg | schematic |
 | Reference and summing nodes in band after the ramp (`ref_settle`, own, **not met**) | ≤ 3 | > 225 | > 225 | > 225 | > 225 | us | extracted |
@@ -66,28 +67,32 @@ extraction (below). The rows marked "own" are the project's own, in `signoff/sda
 | Worst setup or hold slack, slow and fast libraries (`decimator_slack`) | ≥ 0 | 0.087 | | | | ns | routed |
 | Routing, DRC and antenna violations (`decimator_violations`) | 0 | 0 | | | | | routed |
 
-The power rows are specified at tt; the other corners drew 0.94 and 0.28 mW (ss_cold), 1.27 and 0.38 mW
-(ss_hot), and 1.59 and 0.48 mW (ff_cold) in fast and low-power mode. The start-up figure is 0 at every corner and
+The power rows are specified at tt; the other corners drew 0.92 and 0.28 mW (ss_cold), 1.23 and 0.37 mW
+(ss_hot), and 1.53 and 0.46 mW (ff_cold) in fast and low-power mode. The start-up figure is 0 at every corner and
 both ramps because the core current is already within its 5% band when vdd passes 90%.
 
 Every `integ1` figure of this run is taken at the running operating point: VCMI and VCMO come from buffers, a
 power-up reset holds the summing nodes at VCMI and the outputs at VCMO until a timer in `bias` releases it
 (1.88 us after the start of the supply ramp at tt, 1.76 to 2.34 us over the corners, in the `settle1` runs of
 this CI), and `settle1`, `offset` and the model's step run count their warm-up from that release. The worst
-offset of the 16 mismatch samples is 0.387% FS, and their signed mean, the systematic part, +0.110% FS. With no
+offset of the 16 mismatch samples is 0.321% FS, and their signed mean, the systematic part, +0.015% FS (0.387%
+and +0.110% FS in CI c3b5f32, before the clock generator's phase pairs were matched). With no
 mismatch, a scratch run of the offset deck on the extracted `integ1` at commit 1367e94 (whose circuit and
-layout this commit keeps) read -0.0032% FS at tt and +0.0023% FS at ss_hot. The untrimmed total at tt, the worst
-offset plus the worst mean error, is 0.459% FS against the 1% FS goal. Before the reset and the balanced drawing
+layout this commit keeps, with the clock generator before it was made leaner) read -0.0032% FS at tt and
++0.0023% FS at ss_hot. The untrimmed total at tt, the worst offset plus the worst mean error, is 0.333% FS
+against the 1% FS goal. Before the reset and the balanced drawing
 the same rows read 0.51% FS and 0.74% FS (CI bee085f), taken while VCMI was still some 0.3 V above VREF/2 (notes
 "Offset at the running operating point" and "Reference nodes settle after the warm-up").
 
 The row `ref_settle` (3 us or less) is not met, and the bench prints the whole record, 56.3 us fast and 225.4 us
 in low-power mode, as a lower bound. The reference nodes settle in about 3 us, but while the loop is clocked the
 summing-node common modes sit off VCMI by more than 5 mV: a scratch run of the offset deck at tt without
-mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at the ends of p1 and p2. Four
-recorded attempts (a dummy on CMFB's `cmc` switch, dummies on the summing plates, NMOS-only summing switches,
-and those with NMOS-only dummies), all scratch copies of the netlists, brought OTA1's within 2.5 mV but left
-OTA2's at -14.5 mV in p1 (note "Summing-node common mode while running").
+mismatch read OTA1's at +11.1 and -4.4 mV and OTA2's at -22.8 and -15.8 mV at the ends of p1 and p2. The fifth
+recorded attempt found why the dummies of the earlier ones gave back only half the switches' charge: they were
+clocked by complements that moved before the switches opened. With NMOS-only switches and dummies clocked after
+the switch opens, scratch copies at tt brought both summing common modes within 5 mV at both phase ends on the
+old clock generator; on the leaner one, whose phase pairs switch together, OTA2's stays within 5 mV and integ1's
+dummies overshoot (OTA1 +27.4 mV), so their sizes are set next (note "Summing-node common mode while running").
 
 The stretch SNDR rows (86 dB at tt) are printed and gate nothing; the model misses them by 2.1 to 3.5 dB, and
 the ideal loop itself reads 84.8 dB at this tone. The decimator rows have no process corner: the Icarus bench and
@@ -121,9 +126,18 @@ its output. The mismatch run draws every unit capacitor with the kit's sigma (0.
 around the extracted values, 200 circuits at once with a fixed seed. The SNDR routine (`python/sdadc/spectrum.py`) takes a
 Hann window over 65,536 samples, the tone's bins ±2 as signal and bins 0 to 2 out.
 
+Every model SNDR is the signal over the mean in-band noise of 64 seeds, run in one vectorised call, and the bench
+prints its standard error beside it (`sndr_fast_se_db` and so on; 0.06 to 0.09 dB in CI c9028f1). Each of the
+200 mismatch draws averages 16 seeds, so the 190th of them reflects the capacitors rather than one noise draw
+(standard error 0.14 to 0.16 dB). The quantization term of the noise budget is the mean of 64 noiseless runs with
+a 1e-6 FS dither. x1 and x2 are clipped at the OTAs' swing, twice the smallest cascode margin of the gain runs at
+the corner, and the level plot marks the clipped points (note "Model SNDR with its spread").
+
 The modulator bench runs the same model beside the transistors: at its own corner, mode and input, with its own
 block simulations (no noise, since the transistor run is noiseless, so no `.noise` runs), for the same 32 + 256
-cycles, and prints `model_gap_pct`, the difference of the two weighted bitstream means. The transistor bitstream
+cycles, and prints `model_gap_pct`, the difference of the two weighted bitstream means, and
+`model_gap_signed_pct`, the transistors' less the model's. The datasheet's table splits the signed gaps at +0.5
+and -0.5 FS into an offset part (half their sum) and a gain part (half their difference). The transistor bitstream
 itself is read where the decimator takes it: `bs` goes through the level shifter `ls_down` (a thick-oxide
 inverter on vddd, then a core inverter) on the corner's vddd, `bs_core` drives the kit's `sg13g2_dfrbp_1` as the
 decimator's input flip-flop, clocked in phase with `clk`, and each bit is read from `bs_core` at that clock's
@@ -133,8 +147,8 @@ The planted fault `integ2_cs2_doubled` gives Cs2 four units a side in place of t
 the project's row `integ2_c1`: the `integ2` deck runs two copies of the second integrator on the same bias and
 clocks, with x1 held at +0.1 V and -0.1 V differential and the DAC alternating, and reads c1 from the difference
 of their output ramps over eight cycles after the reset's release and four warm-up clocks, so that the DAC steps
-and the offset drop out. In CI c3b5f32 it read c1 = 0.508 to 0.515 over the corners and
-modes, and 1.013 to 1.027 with the fault, against 0.475 to 0.525. The fault used to be aimed at
+and the offset drop out. In CI 50832dc it read c1 = 0.507 to 0.510 over the corners and
+modes, and 1.011 to 1.021 with the fault, against 0.475 to 0.525. The fault used to be aimed at
 `sndr_fast`, where it ran the model bench again at every corner after the rows and set the end of the CI (note
 "CI time"); the model still reads the capacitors as drawn, and with the fault its SNDR at -3 dBFS fell to 48.9 dB
 in fast mode at tt (CI bee085f).
@@ -256,31 +270,41 @@ last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 
 ## Benchmark
 
-The `.ci/run` of commit c3b5f32 on a clean clone took 3298 s (55 minutes) on this 8-core machine on 2026-12-22,
-on a fast day: a Newton iteration of the modulator deck cost 1.58 to 1.73 ms of CPU (1.56 to 1.59 ms in a
-scratch run at tt earlier that day). Each of the sixteen modulator runs took 512,289 to 565,660 Newton
-iterations, 1773 to 1957 a clock cycle, over 317 transistors (279 in the loop on the extracted `integ1`, the
-level shifter's 4 and the decimator flip-flop's 34), so 562,000 to 620,000 device evaluations a clock; their
-ngspice runs took 838 to 971 s of CPU each and their own block runs for `model_gap_pct` 78 to 89 s more. The
-stages, read from the times of the CI's run folders (minutes from the start of `.ci/run`; one run holds one core):
+The `.ci/run` of commit 50832dc on a clean clone took 2643 s (44 minutes) on this 8-core machine on 2026-12-23,
+on a slow day: a Newton iteration of the modulator deck cost 1.69 to 2.53 ms of CPU, 2.09 ms on average. Each of
+the sixteen modulator runs took 325,581 to 373,896 Newton iterations, 1127 to 1294 a clock cycle and 240 to 272
+accepted steps, over 281 transistors (243 in the loop, the level shifter's 4 and the decimator flip-flop's 34), so
+316,600 to 363,500 device evaluations a clock; their ngspice runs took 552 to 908 s of CPU each and their own block
+runs for `model_gap_pct` 55 to 108 s more. In the CI of c3b5f32, before the clock generator and the comparator
+were made leaner, the same runs took 1773 to 1957 iterations a cycle over 317 transistors, 562,000 to 620,000
+device evaluations a clock, and 838 to 971 s of CPU at 1.58 to 1.73 ms an iteration (55 minutes in all). Side by
+side at tt the cut is to 0.55 and 0.57 of the committed deck's (note "CI time", section "A leaner clock generator
+and comparator"). The stages, read from the times of the CI's run folders (minutes from the start of `.ci/run`;
+one run holds one core):
 
 | Stage | Runs | Start | End | Summed run time |
 |---|---|---|---|---|
-| Set-up, netlists, layout, pytest | | 0 | 1.3 | |
-| AC benches (`ota1`, `ota2`, `cmfb1`, `cmfb2`) | 32 | 1.3 | 2.4 | 234 s |
-| Model bench, four corners | 4 | 1.3 | 5.9 | 1,061 s |
-| `settle1`, both configurations, and the `integ1` fault | 12 | 1.3 | 5.9 | 1,587 s |
-| Modulator runs | 16 | 5.6 | 39.5 | 15,511 s |
-| Offset samples | 16 | 36.8 | 46.5 | 3,139 s |
-| `bias`, `integ2`, `refbuf`, decimator | 33 | 43.1 | 48.4 | 1,209 s |
-| Flow, on every core | 1 | 44.2 | 47.2 | 180 s |
-| Faults of `signoff/sdadc.toml`, two cores each | 25 | 48.5 | 55.0 | 1,011 s |
+| Set-up, netlists, layout, pytest | | 0 | 1.8 | |
+| AC benches (`ota1`, `ota2`, `cmfb1`, `cmfb2`) | 32 | 1.8 | 3.1 | 296 s |
+| Model bench, four corners | 4 | 1.9 | 6.3 | 1,025 s |
+| `settle1`, both configurations | 12 | 1.9 | 5.7 | 1,172 s |
+| Modulator runs | 16 | 5.5 | 39.7 | 12,821 s |
+| Offset samples | 16 | 28.2 | 36.7 | 1,672 s |
+| `bias`, `integ2`, `refbuf`, decimator | 33 | 34.9 | 38.6 | 895 s |
+| Flow, on every core | 1 | 35.9 | 39.6 | 222 s |
+| Faults of `signoff/sdadc.toml` | 3 | 39.7 | 44.1 | 261 s |
 
-Against the budget of the plan (section "CI time"), the modulator runs cost 15,511 s against 9,000 and the
-offset samples 3,139 s against 1,800; the faults now take 6.5 minutes where the model fault alone took 21 in CI
-bee085f, since the planted Cs2 fault is caught by the short `integ2` deck (note "CI time", section "The fault on
-a short bench"). The previous commit's landing CI did not finish within the 120-minute limit, on a day of a
-slower machine; on a day of 2.8 ms an iteration, with every stage slowed alike, this run would take about 93 minutes.
+At 1.5 ms a Newton iteration, scaling everything after the set-up by the runs' average of 2.09 ms, this run would
+take about 32 minutes, within the 40 that the plan sets for this part and the 45 it sets with every later part in
+place. Against the plan's budget by stage (section "CI time"), the modulator runs cost 12,821 s at 2.09 ms, about
+9,200 s at 1.5 ms, against 9,000; the offset samples 1,672 s against 1,800; and the model bench 1,025 s against
+600, since its two integ1 step runs take about 130 s of each corner's 256. The leaner circuit halts more often on
+a time step too small: 160 halts in fifteen of the sixteen runs, up to 24 in a run (ss_cold, low-power mode), each
+cleared from the state saved up to eight cycles before it. One run, at ff_cold in low-power mode, stopped in its
+power-up at 1.752 us, where no state is saved yet, and was repeated from the start at the next tolerance; the
+`integ2` deck had stopped at the same point in the CI of c9028f1 (note "CI time"). The model's integ1 step run
+halted in low-power mode at three corners, and each halted try now costs 12 to 30 s before the run is repeated at
+a tighter tolerance.
 
 One modulator run is 289 clock cycles after 1 us of power-up, on the extracted `integ1`. In the clean-clone CI
 run of commit 7d747c0 the sixteen runs took 358 to 388 accepted time steps a cycle and 1984 to 2727 s of CPU
