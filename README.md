@@ -127,7 +127,7 @@ around the extracted values, 200 circuits at once with a fixed seed. The SNDR ro
 Hann window over 65,536 samples, the tone's bins ±2 as signal and bins 0 to 2 out.
 
 Every model SNDR is the signal over the mean in-band noise of 64 seeds, run in one vectorised call, and the bench
-prints its standard error beside it (`sndr_fast_se_db` and so on; 0.06 to 0.09 dB in CI c9028f1). Each of the
+prints its standard error beside it (`sndr_fast_se_db` and so on; 0.06 to 0.09 dB in CI 50832dc). Each of the
 200 mismatch draws averages 16 seeds, so the 190th of them reflects the capacitors rather than one noise draw
 (standard error 0.14 to 0.16 dB). The quantization term of the noise budget is the mean of 64 noiseless runs with
 a 1e-6 FS dither. x1 and x2 are clipped at the OTAs' swing, twice the smallest cascode margin of the gain runs at
