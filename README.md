@@ -298,7 +298,7 @@ At 1.5 ms a Newton iteration, scaling everything after the set-up by the runs' a
 take about 32 minutes, within the 40 that the plan sets for this part and the 45 it sets with every later part in
 place. Against the plan's budget by stage (section "CI time"), the modulator runs cost 12,821 s at 2.09 ms, about
 9,200 s at 1.5 ms, against 9,000; the offset samples 1,672 s against 1,800; and the model bench 1,025 s against
-600, since its two integ1 step runs take about 130 s of each corner's 256. The leaner circuit halts more often on
+600, since its integ1 step runs, with the tries that halted, take 98 to 124 s of each corner's 256. The leaner circuit halts more often on
 a time step too small: 160 halts in fifteen of the sixteen runs, up to 24 in a run (ss_cold, low-power mode), each
 cleared from the state saved up to eight cycles before it. One run, at ff_cold in low-power mode, stopped in its
 power-up at 1.752 us, where no state is saved yet, and was repeated from the start at the next tolerance; the
