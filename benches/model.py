@@ -20,7 +20,7 @@ from sdadc.blocks import (  # noqa: E402
     loop_capacitors,
     ota_swing,
 )
-from sdadc.model import ModelError, draw_capacitors, run, sample_noise  # noqa: E402
+from sdadc.model import ModelError, run, sample_noise, simulate_mismatch  # noqa: E402
 from sdadc.spectrum import (  # noqa: E402
     OSR,
     POINTS,
@@ -97,9 +97,8 @@ def mismatch_draws(circuit):
     Every draw runs with the same MISMATCH_SEEDS noise draws, so the draws differ by their
     capacitors and by the loop's trajectories, and not by the noise.
     """
-    capacitors = draw_capacitors(circuit, DRAWS, SEED)
-    bits = run(tone(37, LEVEL_DBFS), circuit, capacitors=capacitors, noise=True, seed=SEED,
-               seeds=MISMATCH_SEEDS)
+    bits = simulate_mismatch(tone(37, LEVEL_DBFS), circuit, draws=DRAWS, seed=SEED, noise=True,
+                             seeds=MISMATCH_SEEDS)
     return mean_sndr_db(bits, MISMATCH_SEEDS)
 
 
